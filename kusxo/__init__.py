@@ -1,0 +1,1 @@
+"""kusxo resonator oscillator macro: sizing tables, measurements and models."""
