@@ -55,6 +55,10 @@ def run(deck, folder, name="run", timeout=600):
     )
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or "error" in log.lower() and "no error" not in log.lower():
+    # Match error lines only, because the log echoes the deck's title
+    signs = ("simulation interrupted", "simulation(s) aborted", "timestep too small")
+    errors = [line for line in log.lower().splitlines()
+              if line.strip().startswith("error") or any(sign in line for sign in signs)]
+    if proc.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path}:\n{log[-2000:]}")
     return log
