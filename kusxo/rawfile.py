@@ -74,7 +74,7 @@ def read_plot(path, data, position):
     except (KeyError, ValueError) as error:
         raise RawFileError(f"{path}: bad or missing header field {error}") from None
     if points < 1:
-        raise RawFileError(f"{path}: plot {header['plotname']!r} has no points")
+        raise RawFileError(f"{path}: plot {header.get('plotname', '')!r} has no points")
 
     if kind == "binary":
         values, position = binary_values(path, data, position, points, len(names), is_complex)
