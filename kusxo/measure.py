@@ -63,6 +63,14 @@ def swing(t, v):
     return np.mean([np.ptp(v[a:b]) for a, b in zip(bounds[:-1], bounds[1:])])
 
 
+def levels(t, v):
+    """Mean of the per-cycle highs and of the per-cycle lows."""
+    _, rises = cycles(t, v, mean(t, v))
+    bounds = np.searchsorted(t, rises)
+    spans = list(zip(bounds[:-1], bounds[1:]))
+    return np.mean([v[a:b].max() for a, b in spans]), np.mean([v[a:b].min() for a, b in spans])
+
+
 def duty(t, a, b):
     """Percentage of the whole cycles during which a - b is positive."""
     difference = a - b
@@ -151,6 +159,9 @@ def parse(argv):
     command = commands.add_parser("swing", help="mean peak-to-peak, one line for each node")
     command.add_argument("--node", action="append", required=True)
 
+    command = commands.add_parser("levels", help="mean high and low, printed as NAME_high and NAME_low")
+    command.add_argument("--node", required=True)
+
     command = commands.add_parser("duty", help="percentage of time plus - minus > 0")
     command.add_argument("--plus", required=True)
     command.add_argument("--minus", required=True)
@@ -179,7 +190,14 @@ def figures(args):
     plot = rawfile.read(args.raw or rawfile.default_path(), args.plot)
     if plot.is_complex:
         raise MeasureError(f"{plot.path}: plot {plot.name!r} is not a transient")
-    span = window(plot.scale, args.begin, args.end)
+
+    # An operating point is one sample, which only the stress maximum can use
+    if plot.name.lower().startswith("operating point"):
+        if args.command != "pairmax" or args.begin is not None or args.end is not None:
+            raise MeasureError(f"{plot.path}: an operating point serves pairmax alone, with no window")
+        span = slice(None)
+    else:
+        span = window(plot.scale, args.begin, args.end)
     t = plot.scale[span]
 
     def vector(name):
@@ -194,6 +212,9 @@ def figures(args):
         values = [swing(t, vector(node)) for node in args.node]
     elif args.command == "duty":
         values = [duty(t, vector(args.plus), vector(args.minus))]
+    elif args.command == "levels":
+        high, low = levels(t, vector(args.node))
+        named = [(f"{args.name}_high", high), (f"{args.name}_low", low)]
     elif args.command == "pairmax":
         pairs = read_pairs(args.pairs)
         vectors = {name: vector(name) for pair in pairs for name in pair}
@@ -205,10 +226,12 @@ def figures(args):
     else:
         values = [mean(t, vector(args.node), args.scale)]
 
-    for value in values:
+    if args.command != "levels":
+        named = [(args.name, value) for value in values]
+    for name, value in named:
         if not math.isfinite(value):
-            raise MeasureError(f"{args.name} is not finite")
-    return [f"{args.name} = {value:.6g}" for value in values]
+            raise MeasureError(f"{name} is not finite")
+    return [f"{name} = {value:.6g}" for name, value in named]
 
 
 def main(argv=None):

@@ -1,8 +1,12 @@
+import pathlib
+
 import numpy as np
 import pytest
 
 from kusxo import measure, rawfile
 from kusxo.measure import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 MODULE = "kusxo.measure"
 FORMATS = ["waves.raw", "waves_ascii.raw"]
@@ -38,6 +42,19 @@ def test_swing(plot):
     assert measure.swing(plot.scale, plot["v(s1)"]) == pytest.approx(0.8, abs=1e-3)
     assert measure.swing(plot.scale, plot["v(s2)"]) == pytest.approx(0.5, abs=1e-3)
     assert measure.swing(plot.scale, plot["v(a)"]) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_levels(plot):
+    assert measure.levels(plot.scale, plot["v(s1)"]) == pytest.approx((1.0, 0.2), abs=1e-3)
+    high, low = measure.levels(plot.scale, -plot["v(s2)"])
+    assert (high, low) == pytest.approx((-0.25, -0.75), abs=1e-3)
+
+
+def test_levels_cli(cli, folder):
+    code, printed, error = measure_cli(cli, folder / "waves.raw", "levels", "--node", "v(s2)", "--name", "out")
+    assert code == 0, error
+    assert [name for name, _ in printed] == ["out_high", "out_low"]
+    assert [value for _, value in printed] == pytest.approx([0.75, 0.25], abs=1e-3)
 
 
 def test_duty(plot):
@@ -199,3 +216,21 @@ def test_cli_truncated(cli, folder, tmp_path):
     raw.write_bytes(data[:-8])
     code, printed, error = measure_cli(cli, raw, "mean", "--node", "v(a)", "--name", "x")
     assert code != 0 and not printed and "truncated" in error
+
+
+# Operating points
+
+def test_pairmax_on_operating_point(cli, simulate):
+    raw = simulate("divider_op") / "divider_op.raw"
+    pairs = CASES / "divider_pairs.txt"
+    code, printed, error = measure_cli(cli, raw, "pairmax", "--pairs", pairs, "--name", "stress")
+    assert code == 0, error
+    assert printed == [("stress", pytest.approx(1.0, abs=1e-6))]
+    code, printed, error = measure_cli(cli, raw, "pairmax", "--abs", "--pairs", pairs, "--name", "stress")
+    assert printed == [("stress", pytest.approx(2.0, abs=1e-6))]
+
+
+def test_operating_point_refuses_waveform_measures(cli, simulate):
+    raw = simulate("divider_op") / "divider_op.raw"
+    code, printed, error = measure_cli(cli, raw, "mean", "--node", "v(b)", "--name", "x")
+    assert code != 0 and printed == [] and "operating point" in error

@@ -1,0 +1,18 @@
+* Written by kusxo/probes.py from cells/; run `make probes` after a netlist change.
+.save v(xdut.xcore.xba.g0)
+.save v(xdut.xcore.xba.g1)
+.save v(xdut.xcore.xba.g2)
+.save v(xdut.xcore.xba.g3)
+.save v(xdut.xcore.xba.p0)
+.save v(xdut.xcore.xba.p1)
+.save v(xdut.xcore.xba.p2)
+.save v(xdut.xcore.xba.p3)
+.save v(xdut.xcore.xbb.g0)
+.save v(xdut.xcore.xbb.g1)
+.save v(xdut.xcore.xbb.g2)
+.save v(xdut.xcore.xbb.g3)
+.save v(xdut.xcore.xbb.p0)
+.save v(xdut.xcore.xbb.p1)
+.save v(xdut.xcore.xbb.p2)
+.save v(xdut.xcore.xbb.p3)
+.save v(xo)

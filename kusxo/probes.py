@@ -1,0 +1,102 @@
+"""Device terminal probes of the whole macro, typed out for the benches.
+
+Reads the hand-written cells, walks the hierarchy from the top cell as the
+benches place it (instance xdut, ports on nodes of the same names, VSS on 0)
+and writes the .save lines and the node pairs that the stress figures use.
+"""
+
+import argparse
+import itertools
+import pathlib
+
+TOP = "kusxo"
+INSTANCE = "xdut"
+NPN = "npn13g2"
+LV = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_cells(folder):
+    cells = {}
+    for path in sorted(pathlib.Path(folder).glob("*.spice")):
+        name = None
+        for line in logical_lines(path.read_text()):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name = words[1].lower()
+                ports = [w.lower() for w in words[2:] if "=" not in w]
+                cells[name] = {"ports": ports, "instances": []}
+            elif keyword == ".ends":
+                name = None
+            elif name and keyword.startswith("x"):
+                nodes = [w.lower() for w in words[1:] if "=" not in w]
+                cells[name]["instances"].append((keyword, nodes[:-1], nodes[-1]))
+    return cells
+
+
+def flatten(cells, cell, path, mapping, found):
+    for instance, nodes, model in cells[cell]["instances"]:
+        here = [mapping.get(n, f"{path}.{n}") for n in nodes]
+        if model in cells:
+            inner = dict(zip(cells[model]["ports"], here))
+            flatten(cells, model, f"{path}.{instance}", inner, found)
+        else:
+            found.append((f"{path}.{instance}", model, here))
+
+
+def devices(folder):
+    cells = read_cells(folder)
+    ports = cells[TOP]["ports"]
+    mapping = {p: ("0" if p == "vss" else p) for p in ports}
+    found = []
+    flatten(cells, TOP, INSTANCE, mapping, found)
+    return found
+
+
+def vector(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def write(folder, out):
+    found = devices(folder)
+    npn_pairs = [(n[0], n[2]) for _, model, n in found if model == NPN]
+    lv_pairs = []
+    for _, model, nodes in found:
+        if model in LV:
+            lv_pairs += [p for p in itertools.combinations(nodes[:4], 2) if p[0] != p[1]]
+    nodes = sorted({n for pair in npn_pairs + lv_pairs for n in pair if n != "0"})
+
+    out = pathlib.Path(out)
+    note = "* Written by kusxo/probes.py from cells/; run `make probes` after a netlist change.\n"
+    saves = "".join(f".save {vector(n)}\n" for n in nodes)
+    (out / "probes.inc").write_text(note + saves)
+    for name, pairs in (("npn_pairs.txt", npn_pairs), ("lv_pairs.txt", lv_pairs)):
+        text = "".join(f"{vector(a)} {vector(b)}\n" for a, b in pairs)
+        (out / name).write_text("# Written by kusxo/probes.py from cells/.\n" + text)
+    return len(npn_pairs), len(lv_pairs)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--out", default="benches")
+    args = parser.parse_args()
+    npn, lv = write(args.cells, args.out)
+    print(f"{npn} npn13G2 pairs, {lv} sg13_lv pairs")
+
+
+if __name__ == "__main__":
+    main()
