@@ -26,11 +26,11 @@ XRG2 G2 VSS VSS rppd w=0.5u l=140u b=0
 XRS3 B3 G3 VSS rppd w=0.5u l=8.8u b=0
 XRG3 G3 VSS VSS rppd w=0.5u l=140u b=0
 
-* off plates held near 0.6 V
+* off plates held near 0.5 V
 * An open plate would rectify the swing and walk its drain past the lv limit,
 * so each plate sees 100 kOhm, far above 1/(wC) of the LSB (3.2 kOhm at 100 MHz).
-XRP1 VDD PLATE VSS rppd w=0.5u l=144u b=0
-XRP2 PLATE VSS VSS rppd w=0.5u l=46u b=0
+XRP1 VDD PLATE VSS rppd w=0.5u l=148u b=0
+XRP2 PLATE VSS VSS rppd w=0.5u l=37u b=0
 XRH0 PLATE P0 VSS rppd w=0.5u l=200u b=0
 XRH1 PLATE P1 VSS rppd w=0.5u l=200u b=0
 XRH2 PLATE P2 VSS rppd w=0.5u l=200u b=0

@@ -28,14 +28,14 @@ XNF IBUF IREF SF VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 * core mirror input, 1 uA/um at 100 uA (gm/ID 8, VSG 0.9 V); the loop's throttle feeds THR
 XPD THR THR VDD VDD sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
-* pilot leg, half the input, straight off THR
-* It brings the npn into conduction before the main legs arrive, so XO never
-* runs ahead of XI to the mirror's compliance.
-XPP ICORE THR VDD VDD sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+* pilot leg, a fifth of the input, straight off THR
+* It charges XI to VBE before the main legs arrive. Half of its 20 uA flows
+* through Rf into CA, so XO leads XI by only 0.2 V while XI charges.
+XPP ICORE THR VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* main legs, 25 times the input, behind about 0.5 us of RC
-* The 45 kOhm works into the 2500 um gate (about 11 pF), so no capacitor is drawn.
-XRD THR GATE VSS rppd w=0.5u l=87u b=0
+* main legs, 25 times the input, behind about 1.5 us of RC
+* The 135 kOhm works into the 2500 um gate (about 11 pF), so no capacitor is drawn.
+XRD THR GATE VSS rppd w=0.5u l=261u b=0
 XPO CS GATE VDD VDD sg13_hv_pmos w=2500u l=1u ng=250 as=478p ad=475p ps=2616u pd=2595u
 
 * output cascode, 5 uA/um at 2.5 mA, keeps the main legs' drain capacitance off XO
