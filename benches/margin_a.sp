@@ -1,6 +1,6 @@
 margin_a: start-up margin of range A and the fundamental's resistance, crystal motional arms removed
 
-.param range=0 ca=5 cb=13
+.param range=0 ca=9 cb=15
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 .param ftrap=100e6
 .include $ROOT/cells/kusxo.spice

@@ -1,6 +1,6 @@
 startup_a: range A power-up with EN low, then enable, crystal reduced to its static capacitance
 
-.param range=0 ca=5 cb=13
+.param range=0 ca=9 cb=15
 .param ctl0=0 tctl=10u en0=0 ten=12u en_dc=0
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc

@@ -1,6 +1,6 @@
 steady_a: range A oscillating on the preset crystal overtone, amplitude loop closed
 
-.param range=0 ca=5 cb=13
+.param range=0 ca=9 cb=15
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 * motional current preset near its settled value (design value, see the steady_a note in the datasheet)
 .param i0=2.0m

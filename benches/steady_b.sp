@@ -1,6 +1,6 @@
 steady_b: range B oscillating on the preset SAW, amplitude loop closed
 
-.param range=1 ca=1 cb=1
+.param range=1 ca=2 cb=2
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 * motional current preset near its settled value (design value, see the steady_b note in the datasheet)
 .param i0=3.5m

@@ -10,15 +10,17 @@ XN0 IREF IREF S0 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 * the IREF node then floats up to the source's compliance.
 XE0 S0 EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XEA SA EN VSS VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XEB SB EN VSS VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XEB SB EN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XEC SC EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XEL SL EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XEF SF EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* core input legs, 50 uA always and 50 uA more in range B
+* core input legs, 50 uA always and 40 uA more in range B
+* Range B runs at 2.25 mA, not 2.5 mA: at fast_cold the npn's gm passes the
+* margin's plateau, and 2.25 mA gave the best worst corner (margin_b, dev runs).
 XNA THR IREF SA VSS sg13_hv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XNB THR IREF RB VSS sg13_hv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XRB RB RANGE SB VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XNB THR IREF RB VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRB RB RANGE SB VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * cascode bias, loop and buffer legs, 20 uA each
 XNC VCP IREF SC VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
