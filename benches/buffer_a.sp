@@ -1,0 +1,77 @@
+buffer_a: kusxo_buffer alone, fed with XO and XI of range A
+
+* Pin waveforms, sine amplitudes in V and phases in degrees against the XO
+* fundamental. These are placeholders until a whole-circuit steady_a run gives
+* the figures. XO carries its second harmonic in phase with its crest.
+.param freq=100e6 rsource=100
+.param xo_dc=0.75 xo_h1=0.2 xo_h2=0.01 xo_p2=-90 xo_h3=0 xo_p3=0
+.param xi_dc=0.75 xi_h1=0.27 xi_p1=180 xi_h2=0 xi_p2=0 xi_h3=0 xi_p3=0
+
+* 30 ns lets the input coupling settle (time constant about 13 ns)
+.param tsettle=30n tstop={tsettle + 10/freq} tstep={1/(100*freq)}
+.csparam tsettle={tsettle} tstop={tstop} tstep={tstep}
+
+Vdd vdd 0 {vdd}
+
+* Core pins through the core's output impedance
+Vxo1 xo_1 0 SIN({xo_dc} {xo_h1} {freq} 0 0 0)
+Vxo2 xo_2 xo_1 SIN(0 {xo_h2} {2*freq} 0 0 {xo_p2})
+Vxo3 xo_3 xo_2 SIN(0 {xo_h3} {3*freq} 0 0 {xo_p3})
+Rxo xo_3 xo {rsource}
+Vxi1 xi_1 0 SIN({xi_dc} {xi_h1} {freq} 0 0 {xi_p1})
+Vxi2 xi_2 xi_1 SIN(0 {xi_h2} {2*freq} 0 0 {xi_p2})
+Vxi3 xi_3 xi_2 SIN(0 {xi_h3} {3*freq} 0 0 {xi_p3})
+Rxi xi_3 xi {rsource}
+
+* Bias sink standing in for kusxo_bias
+Iref vdd bias_ref 20u
+XMref bias_ref bias_ref 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMbias ibias bias_ref 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+Xdut vdd 0 xo xi outp outn ibias kusxo_buffer
+Cp outp 0 0.3p
+Cn outn 0 0.3p
+
+.control
+save v(outp) v(outn) i(vdd) v(ibias) v(xdut.pre_n) v(xdut.pre_p) v(xdut.pre_tail)
++ v(xdut.out_p_c) v(xdut.out_n_c) v(xdut.out_tail) v(xdut.follow)
+tran $&tstep $&tstop
+let vce1 = v(xdut.pre_n) - v(xdut.pre_tail)
+let vce2 = v(xdut.pre_p) - v(xdut.pre_tail)
+let vce3 = v(xdut.out_n_c) - v(xdut.out_tail)
+let vce4 = v(xdut.out_p_c) - v(xdut.out_tail)
+let vce5 = v(xdut.follow) - v(outp)
+let vce6 = v(xdut.follow) - v(outn)
+let vce_max_v = vecmax(vce1)
+if vecmax(vce2) > vce_max_v
+  let vce_max_v = vecmax(vce2)
+end
+if vecmax(vce3) > vce_max_v
+  let vce_max_v = vecmax(vce3)
+end
+if vecmax(vce4) > vce_max_v
+  let vce_max_v = vecmax(vce4)
+end
+if vecmax(vce5) > vce_max_v
+  let vce_max_v = vecmax(vce5)
+end
+if vecmax(vce6) > vce_max_v
+  let vce_max_v = vecmax(vce6)
+end
+echo vce_max_v = $&vce_max_v
+meas tran high_v max v(outp) from=$&tsettle to=$&tstop
+meas tran low_v min v(outp) from=$&tsettle to=$&tstop
+meas tran high_n_v max v(outn) from=$&tsettle to=$&tstop
+meas tran low_n_v min v(outn) from=$&tsettle to=$&tstop
+meas tran idd_avg avg i(vdd) from=$&tsettle to=$&tstop
+let idd_ma = -1000 * idd_avg
+echo idd_ma = $&idd_ma
+let swing_p_v = high_v - low_v
+let swing_n_v = high_n_v - low_n_v
+echo swing_p_v = $&swing_p_v
+echo swing_n_v = $&swing_n_v
+set filetype=binary
+write run.raw v(outp) v(outn)
+.endc
+
+.end

@@ -1,0 +1,77 @@
+* kusxo_buffer: ECL-style differential clock buffer for XO and XI
+
+.subckt kusxo_buffer VDD VSS INP INN OUTP OUTN IBIAS
+
+* Bias input
+XMP0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; diode for the 20 uA that IBIAS sinks, gm/ID 8
+XMP1 flat_gate IBIAS VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA into the flat reference
+XMP2 sense IBIAS VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA load of the sense device
+XMP4 mirror_gate IBIAS VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down and level mirror
+
+* Flat reference
+XM1 flat_gate flat_gate flat VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, gm/ID 12, matched to XM2
+XRflat flat VSS VSS rppd w=1u l=48u b=0 ; 12.5 kOhm, 0.27 V, under 0.35 V at slow_cold
+
+* Tail gate loop
+* The loop holds the replica source at the flat voltage. Every tail is a
+* scaled copy of XMR over a matched rsil, so it carries the flat voltage over
+* its rsil whatever the rsil sheet does.
+XM2 sense flat_gate replica VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, same VGS as XM1
+XRreplica replica VSS VSS rsil w=1u l=298u b=0 ; 2.08 kOhm, 120 uA at 0.25 V
+XMR tail_gate tail_gate replica VSS sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; replica unit, 100 uA, gm/ID 10
+XMP3 loop_source IBIAS VDD VDD sg13_hv_pmos w=192u l=1u ng=1 as=65.3p ad=65.3p ps=384.7u pd=384.7u ; cuts the loop with IBIAS off, 160 uA limit
+XMP5 tail_gate sense loop_source VDD sg13_hv_pmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u ; loop driver, 110 uA, gm/ID 10
+XCloop sense VDD cap_cmim w=26u l=26u ; dominant pole, 1 pF
+XRgate tail_gate VSS VSS rppd w=0.5u l=194u b=0 ; 100 kOhm, holds the tail gates low with IBIAS off
+
+* Pull-down and input level mirror
+XMND mirror_gate mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 40 uA, gm/ID 8
+XCmirror mirror_gate VSS cap_cmim w=26u l=26u ; keeps output coupling off the mirror gate
+XMNV level mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 40 uA through XRlevel
+XRlevel VDD level VSS rppd w=1u l=62u b=0 ; 16 kOhm, input level about 0.8 V below VDD
+XClevel level VDD cap_cmim w=26u l=26u ; input level held against the unequal pin swings
+
+* Input coupling
+XCinp in_p INP cap_cmim w=12u l=12u ; 220 fF, pin load under 0.1 pF
+XCinn in_n INN cap_cmim w=12u l=12u
+XRinp level in_p VSS rppd w=0.5u l=97u b=0 ; 50 kOhm, corner near 15 MHz
+XRinn level in_n VSS rppd w=0.5u l=97u b=0
+
+* Preamplifier
+* The kit gives each npn13G2 instance a 10% area draw whatever its Nx, so
+* each input device is four instances to halve the offset.
+XQ1a pre_n in_p pre_tail VSS npn13G2 Nx=1 ; 0.6 mA over four when on
+XQ1b pre_n in_p pre_tail VSS npn13G2 Nx=1
+XQ1c pre_n in_p pre_tail VSS npn13G2 Nx=1
+XQ1d pre_n in_p pre_tail VSS npn13G2 Nx=1
+XQ2a pre_p in_n pre_tail VSS npn13G2 Nx=1
+XQ2b pre_p in_n pre_tail VSS npn13G2 Nx=1
+XQ2c pre_p in_n pre_tail VSS npn13G2 Nx=1
+XQ2d pre_p in_n pre_tail VSS npn13G2 Nx=1
+XRpre_common VDD pre_common VSS rsil w=1u l=96u b=0 ; 680 Ohm, lowers the common mode by 0.4 V
+XRpre_p pre_common pre_p VSS rsil w=1u l=59u b=0 ; 417 Ohm, 0.25 V swing
+XRpre_n pre_common pre_n VSS rsil w=1u l=59u b=0
+XMTpre pre_tail tail_gate pre_degen VSS sg13_hv_nmos w=120u l=0.45u ng=1 as=40.8p ad=40.8p ps=240.7u pd=240.7u ; six replica units
+XRpre_degen pre_degen VSS VSS rsil w=1u l=59u b=0 ; 417 Ohm, 0.6 mA
+
+* Output pair
+XQ3a out_n_c pre_p out_tail VSS npn13G2 Nx=1 ; 1.2 mA over two when on
+XQ3b out_n_c pre_p out_tail VSS npn13G2 Nx=1
+XQ4a out_p_c pre_n out_tail VSS npn13G2 Nx=1
+XQ4b out_p_c pre_n out_tail VSS npn13G2 Nx=1
+XRout_p VDD out_p_c VSS rsil w=2u l=170u b=0 ; 600 Ohm, 0.75 V swing
+XRout_n VDD out_n_c VSS rsil w=2u l=170u b=0
+XMTout out_tail tail_gate out_degen VSS sg13_hv_nmos w=240u l=0.45u ng=1 as=81.6p ad=81.6p ps=480.7u pd=480.7u ; twelve replica units
+XRout_degen out_degen VSS VSS rsil w=2u l=58.4u b=0 ; 208 Ohm, 1.2 mA
+
+* Output followers
+* Both followers hang from one rppd. Their currents are in antiphase, so the
+* drop holds through every edge and keeps VCE under 1.5 V at the low level.
+XQ5 follow out_p_c OUTP VSS npn13G2 Nx=2 ; 1 mA class A
+XQ6 follow out_n_c OUTN VSS npn13G2 Nx=2
+XRfollow VDD follow VSS rppd w=8u l=5.2u b=0 ; 175 Ohm, 0.35 V drop at 2 mA
+XCfollow follow VDD cap_cmim w=26u l=26u ; 1 pF for the unequal edges
+XMDp OUTP mirror_gate VSS VSS sg13_hv_nmos w=150u l=0.45u ng=1 as=51p ad=51p ps=300.7u pd=300.7u ; 1 mA pull-down, 30 mirror units
+XMDn OUTN mirror_gate VSS VSS sg13_hv_nmos w=150u l=0.45u ng=1 as=51p ad=51p ps=300.7u pd=300.7u
+
+.ends kusxo_buffer
