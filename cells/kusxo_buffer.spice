@@ -27,7 +27,7 @@ XRgate tail_gate VSS VSS rppd w=0.5u l=194u b=0 ; 100 kOhm, holds the tail gates
 * Pull-down and input level mirror
 XMND mirror_gate mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 40 uA, gm/ID 8
 XCmirror mirror_gate VSS cap_cmim w=26u l=26u ; keeps output coupling off the mirror gate
-XMNV level mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 40 uA through XRlevel
+XMNV level mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; about 50 uA through XRlevel
 XRlevel VDD level VSS rppd w=1u l=62u b=0 ; 16 kOhm, input level about 0.8 V below VDD
 XClevel level VDD cap_cmim w=26u l=26u ; input level held against the unequal pin swings
 
