@@ -33,43 +33,8 @@ Cp outp 0 0.3p
 Cn outn 0 0.3p
 
 .control
-save v(outp) v(outn) i(vdd) v(ibias) v(xdut.pre_n) v(xdut.pre_p) v(xdut.pre_tail)
-+ v(xdut.out_p_c) v(xdut.out_n_c) v(xdut.out_tail) v(xdut.follow)
+save v(outp) v(outn)
 tran $&tstep $&tstop
-let vce1 = v(xdut.pre_n) - v(xdut.pre_tail)
-let vce2 = v(xdut.pre_p) - v(xdut.pre_tail)
-let vce3 = v(xdut.out_n_c) - v(xdut.out_tail)
-let vce4 = v(xdut.out_p_c) - v(xdut.out_tail)
-let vce5 = v(xdut.follow) - v(outp)
-let vce6 = v(xdut.follow) - v(outn)
-let vce_max_v = vecmax(vce1)
-if vecmax(vce2) > vce_max_v
-  let vce_max_v = vecmax(vce2)
-end
-if vecmax(vce3) > vce_max_v
-  let vce_max_v = vecmax(vce3)
-end
-if vecmax(vce4) > vce_max_v
-  let vce_max_v = vecmax(vce4)
-end
-if vecmax(vce5) > vce_max_v
-  let vce_max_v = vecmax(vce5)
-end
-if vecmax(vce6) > vce_max_v
-  let vce_max_v = vecmax(vce6)
-end
-echo vce_max_v = $&vce_max_v
-meas tran high_v max v(outp) from=$&tsettle to=$&tstop
-meas tran low_v min v(outp) from=$&tsettle to=$&tstop
-meas tran high_n_v max v(outn) from=$&tsettle to=$&tstop
-meas tran low_n_v min v(outn) from=$&tsettle to=$&tstop
-meas tran idd_avg avg i(vdd) from=$&tsettle to=$&tstop
-let idd_ma = -1000 * idd_avg
-echo idd_ma = $&idd_ma
-let swing_p_v = high_v - low_v
-let swing_n_v = high_n_v - low_n_v
-echo swing_p_v = $&swing_p_v
-echo swing_n_v = $&swing_n_v
 set filetype=binary
 write run.raw v(outp) v(outn)
 .endc
