@@ -1,0 +1,48 @@
+# kusxo: make runs the typical benches of both ranges; make check is the CI test command
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CORNERS := tt slow_hot slow_cold fast_cold
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := margin_a margin_b startup_a startup_b steady_a steady_b buffer_a buffer_b balance_a balance_b
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all typical gmid probes probes-check test signoff check clean
+
+all: typical
+
+typical: probes-check
+	@for bench in $(TYPICAL); do \
+		signoff sim signoff/kusxo.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
+	done
+
+gmid:
+	$(PYTHON) -m kusxo.gmid --out build/gmid $(addprefix --corner ,$(CORNERS))
+
+probes:
+	$(PYTHON) -m kusxo.probes
+
+# The committed probe lists must match the cells
+probes-check:
+	@mkdir -p build/probes
+	$(PYTHON) -m kusxo.probes --out build/probes
+	diff -r -x '.*' build/probes benches --brief 2>/dev/null | grep -v '^Only in benches' ; \
+	for name in probes.inc npn_pairs.txt lv_pairs.txt; do \
+		cmp -s build/probes/$$name benches/$$name || { echo "benches/$$name is stale: run make probes"; exit 1; }; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+check: gmid probes-check test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
