@@ -71,6 +71,35 @@ def levels(t, v):
     return np.mean([v[a:b].max() for a, b in spans]), np.mean([v[a:b].min() for a, b in spans])
 
 
+def harmonics(t, v, reference, count=3):
+    """DC, then amplitude and phase (degrees, sine convention) of each harmonic.
+
+    Phases are taken against the reference's fundamental, so that a deck can
+    rebuild the waveform as SIN sources whose phase is relative to that node.
+    """
+    frequency_hz = frequency(t, reference)
+    _, rises = cycles(t, reference, mean(t, reference))
+    span = window(t, rises[0], rises[-1])
+    t, v, reference = t[span], v[span], reference[span]
+    omega = 2 * np.pi * frequency_hz
+
+    def fit(signal):
+        columns = [np.ones_like(t)]
+        for k in range(1, count + 1):
+            columns += [np.sin(k * omega * t), np.cos(k * omega * t)]
+        coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+        return coefficients
+
+    own, ref = fit(v), fit(reference)
+    shift = np.arctan2(ref[2], ref[1])
+    rows = [own[0]]
+    for k in range(1, count + 1):
+        sine, cosine = own[2 * k - 1], own[2 * k]
+        phase = np.degrees(np.arctan2(cosine, sine) - k * shift)
+        rows += [np.hypot(sine, cosine), (phase + 180) % 360 - 180]
+    return rows
+
+
 def duty(t, a, b):
     """Percentage of the whole cycles during which a - b is positive."""
     difference = a - b
@@ -162,6 +191,10 @@ def parse(argv):
     command = commands.add_parser("levels", help="mean high and low, printed as NAME_high and NAME_low")
     command.add_argument("--node", required=True)
 
+    command = commands.add_parser("harmonics", help="NAME_dc, NAME_h1, NAME_p1 .. NAME_p3 against --ref")
+    command.add_argument("--node", required=True)
+    command.add_argument("--ref", required=True)
+
     command = commands.add_parser("duty", help="percentage of time plus - minus > 0")
     command.add_argument("--plus", required=True)
     command.add_argument("--minus", required=True)
@@ -212,6 +245,10 @@ def figures(args):
         values = [swing(t, vector(node)) for node in args.node]
     elif args.command == "duty":
         values = [duty(t, vector(args.plus), vector(args.minus))]
+    elif args.command == "harmonics":
+        values = harmonics(t, vector(args.node), vector(args.ref))
+        labels = ["dc"] + [f"{kind}{k}" for k in (1, 2, 3) for kind in ("h", "p")]
+        named = [(f"{args.name}_{label}", value) for label, value in zip(labels, values)]
     elif args.command == "levels":
         high, low = levels(t, vector(args.node))
         named = [(f"{args.name}_high", high), (f"{args.name}_low", low)]
@@ -226,7 +263,7 @@ def figures(args):
     else:
         values = [mean(t, vector(args.node), args.scale)]
 
-    if args.command != "levels":
+    if args.command not in ("levels", "harmonics"):
         named = [(args.name, value) for value in values]
     for name, value in named:
         if not math.isfinite(value):

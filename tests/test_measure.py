@@ -234,3 +234,33 @@ def test_operating_point_refuses_waveform_measures(cli, simulate):
     raw = simulate("divider_op") / "divider_op.raw"
     code, printed, error = measure_cli(cli, raw, "mean", "--node", "v(b)", "--name", "x")
     assert code != 0 and printed == [] and "operating point" in error
+
+
+# Harmonics
+
+@pytest.fixture(scope="module")
+def harmonic_plot(simulate):
+    return rawfile.read(simulate("harmonics") / "harmonics.raw")
+
+
+def test_harmonics_against_itself(harmonic_plot):
+    t, h = harmonic_plot.scale, harmonic_plot["v(h)"]
+    dc, h1, p1, h2, p2, h3, p3 = measure.harmonics(t, h, h)
+    assert (dc, h1, h2, h3) == pytest.approx((0.7, 0.2, 0.05, 0.02), abs=1e-3)
+    assert (p1, p2, p3) == pytest.approx((0, 30, -60), abs=1.0)
+
+
+def test_harmonics_against_a_reference(harmonic_plot):
+    t, h, r = harmonic_plot.scale, harmonic_plot["v(h)"], harmonic_plot["v(r)"]
+    _, h1, p1, h2, p2, h3, p3 = measure.harmonics(t, h, r)
+    assert (h1, h2, h3) == pytest.approx((0.2, 0.05, 0.02), abs=1e-3)
+    assert (p1, p2, p3) == pytest.approx((-90, -150, 30), abs=1.0)
+    _, r1, q1, *_ = measure.harmonics(t, r, h)
+    assert (r1, q1) == pytest.approx((1.0, 90), abs=1e-2)
+
+
+def test_harmonics_cli_names(cli, simulate):
+    raw = simulate("harmonics") / "harmonics.raw"
+    code, printed, error = measure_cli(cli, raw, "harmonics", "--node", "v(h)", "--ref", "v(h)", "--name", "xo")
+    assert code == 0, error
+    assert [name for name, _ in printed] == ["xo_dc", "xo_h1", "xo_p1", "xo_h2", "xo_p2", "xo_h3", "xo_p3"]
