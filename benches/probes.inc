@@ -1,4 +1,13 @@
 * Written by kusxo/probes.py from cells/; run `make probes` after a netlist change.
+.save v(outn)
+.save v(outp)
+.save v(xdut.xbuf.follow)
+.save v(xdut.xbuf.out_n_c)
+.save v(xdut.xbuf.out_p_c)
+.save v(xdut.xbuf.out_tail)
+.save v(xdut.xbuf.pre_n)
+.save v(xdut.xbuf.pre_p)
+.save v(xdut.xbuf.pre_tail)
 .save v(xdut.xcore.xba.g0)
 .save v(xdut.xcore.xba.g1)
 .save v(xdut.xcore.xba.g2)

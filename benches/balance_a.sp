@@ -1,0 +1,27 @@
+balance_a: range A closed-loop balance, crystal overtone arm replaced by a held sinusoidal current
+
+.param range=0 ca=9 cb=15
+.param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
+.include $ROOT/cells/kusxo.spice
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/trap.inc
+.param ftrap=100e6
+.include $ROOT/benches/probes.inc
+Vsup VS 0 {vdd}
+C0X XI XO 3.5p
+
+* motional current at the overtone's series resonance, 2 us at each of three amplitudes
+* The levels bracket the balance: 2.0 mA gave 0.40 V peak at XO (steady_a, tt, dev run).
+.param fm=100.256e6 i1=0.6m i2=1.0m i3=1.6m
+Bmotional XO port_i I = (i1 + (i2-i1)*u(time-2u) + (i3-i2)*u(time-4u)) * sin(2*pi*fm*time)
+Vport port_i XI 0
+.save v(xi) v(xo) i(vport) @n.xdut.xloop.xmpthr.nsg13_hv_pmos[ids]
+
+* 100 points a cycle
+.control
+set filetype=binary
+tran 99.7p 6u 0 99.7p
+write run.raw
+.endc
+.end

@@ -1,0 +1,118 @@
+Design review of the kusxo plan
+===============================
+
+The plan was read by reviewers who had only the specification and the plan.
+They worked concrete cases through it by hand and reported the faults below,
+each with its failing case. A second reading of the plan added cases 10 to 13.
+The table says how the circuit answers each one and which run covers it. Runs
+named "dev" were made with ``signoff sim`` at one corner while designing; the
+sign-off runs are the CI's ``signoff run signoff/kusxo.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The loop's reference follower was biased at XO's DC level, which falls by
+       about 0.2 V under oscillation, so at tt in range A it would need a
+       negative emitter and cut off.
+     - high
+     - XO is AC coupled into the detector. Detector and reference followers
+       share one rppd-fed level through equal rppd.
+     - balance_a, balance_b (throttle current at the balance)
+   * - 2
+     - Bank switch gates at vddl = 1.32 V sit on the sg13_lv limit, and the RF
+       current pulls the on drain a few mV below VSS.
+     - high
+     - Each gate is fed through an rppd divider of 0.94 (1.24 V at fast_cold,
+       1.02 V at the slow corners). Switches are sized at 840 ohm um for
+       1.0 V of drive.
+     - lv_steady_a/b, lv_startup_a/b, every sg13_lv terminal pair
+   * - 3
+     - At enable the full mirror current charges XO ahead of XI, so XO runs to
+       the mirror's compliance and a clamp would drag the off plates past
+       1.32 V.
+     - high
+     - A pilot leg of a fifth of the mirror input charges XI first, and the
+       main legs follow through 135 kOhm into their own gate capacitance
+       (about 1.5 us). There is no clamp. A first cut with a 0.5 us RC and a
+       50 uA pilot still lifted XO to 1.4 V (doc/failures.md).
+     - startup_a/b at every corner (settle, vce_startup, lv_startup)
+   * - 4
+     - A series resistor is no level shift for an npn that stops conducting,
+       and EN low leaves every resistor-loaded collector at VDD.
+     - high
+     - Every npn whose collector can see VDD sits under an hv NMOS cascode
+       whose gate comes from the EN-gated bias current, or under a resistor
+       that carries current in every state (the buffer's common loads and the
+       followers' shared drop).
+     - vce_startup_a/b (ramp with EN low, standby point), vce_steady_a/b
+   * - 5
+     - Preamplifier loads hung from VDD put the output pair's bases at VDD and
+       forward-biased their collectors.
+     - high
+     - A common rsil above the preamplifier's loads lowers its common mode by
+       about 0.4 V. Tail references stay at 0.27 V at tt.
+     - swing_a/b, duty_a/b at slow_cold and fast_cold
+   * - 6
+     - The second harmonic on XO alone moves range B's duty to about 56%.
+     - medium
+     - The buffer takes XO and XI differentially, both AC coupled. buffer_a/b
+       replay the pins' harmonics fitted from a named steady run.
+     - duty_a/b, steady_a/b duty_pct
+   * - 7
+     - A 10 nF trap block needs 8 us to charge, which leaves settle_a at its
+       limit, and a bench without the board network hides it.
+     - medium
+     - A 1 nF block. startup_a and margin_a carry the coil and block.
+     - settle_a, fund_a at every corner
+   * - 8
+     - The loop's authority and target did not match the ranges, and the
+       emitter resistance of npn13G2 was taken as under 1 ohm.
+     - medium
+     - Target 0.2 V peak at XO with the detector's crest error in the offset,
+       a throttle that can remove 80% of the mirror input, and the core at
+       Nx = 10 (2.9 ohm inside the model).
+     - balance_a/b throttle current; model_a/b (not built yet)
+   * - 9
+     - A 20 us amplitude ramp at 200 points a cycle would need 5 to 10 CPU
+       hours in CI.
+     - medium
+     - balance_a/b hold three amplitudes for 2 us each at 100 points a cycle.
+       The CI log prints each bench's CPU time.
+     - the CI log and the README
+   * - 10
+     - With EN low for milliseconds, leakage could lift a cascoded collector
+       past 1.5 V, and no bench waits that long.
+     - high
+     - Cascode gates come from the bias currents, which EN removes, so they
+       fall to VSS in standby. startup_a/b solve the standby operating point
+       at full supply with EN low and add it to vce_max_v and lv_max_v.
+     - vce_startup_a/b, lv_startup_a/b; a fast, hot run at 2.75 V outside CI
+   * - 11
+     - Range A's margin and fundamental resistance are never measured on the
+       extracted core.
+     - high
+     - Not built yet. margin_a and margin_b must instantiate the core netlist
+       extracted in the same CI run and fail when it is missing.
+     - listed in signoff/pending until the core is drawn
+   * - 12
+     - No cascode gate level lets the output pair work from 2.25 V to 2.75 V.
+     - high
+     - The output pair is not cascoded. Its off side is held by the
+       preamplifier's common drop, and the output pair itself has no common
+       drop, because 0.4 V there leaves no room for the pull-down at
+       slow_cold (about 0.1 V).
+     - vce_steady_a/b, swing_a/b at slow_cold
+   * - 13
+     - The pin table's high output level (VDD - 1.3 V) disagrees with the
+       follower budget by about 0.4 V.
+     - low
+     - The datasheet gives the high level as about VDD - 0.85 V, and steady_a/b
+       print both output levels (out_high, out_low).
+     - steady_a/b

@@ -1,0 +1,50 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. "Dev
+run" means `signoff sim` of one bench at one corner, with the named blocks as
+they stood then.
+
+## Core and bias
+
+**XO overshoot at enable.** The first bias had a 50 uA pilot leg and a 0.5 us RC
+on the main legs' gate line. At slow_cold, startup_b showed XO at 1.40 V and an
+off CB plate at 1.37 V, past the sg13_lv limit (dev run, loop and buffer as
+stubs). Cause: half of the pilot flowed through Rf into CA, so XO led XI by about
+0.5 V, and the main legs arrived while XI was still near 0.35 V. A smaller pilot
+alone (10 uA) made it worse, because XI then charged so slowly that the main legs
+arrived first. Fix: a pilot of a fifth of the mirror input (20 uA in range B),
+135 kOhm into the main legs' gate (about 1.5 us), and off plates held at 0.5 V
+instead of 0.6 V. startup_b at slow_cold then peaked at 1.11 V VCE and 1.00 V on
+any sg13_lv pair, with settle_us of 5.3.
+
+**Range B margin at fast_cold.** With 2.5 mA and codes CA 1, CB 1, margin_b read
+2.54 at tt but 2.26 at fast_cold (dev runs, loop and buffer as stubs). Cause: at
+-40 C the npn's gm passes the margin's plateau. Fix: 2.25 mA and codes 2 and 2,
+which gave 2.58 at tt, 2.43 at fast_cold and 2.32 at slow_hot.
+
+**Range A margin at fast_cold.** Codes CA 5, CB 13 gave 3.62 at fast_cold. Larger
+loads hold the margin better when the cap_cmim corner shrinks them. Fix: codes 9
+and 15, which gave 5.69 at tt, 4.41 at fast_cold and 5.84 at slow_hot.
+
+## Buffer
+
+**Output pair common drop.** The plan's 0.4 V drop above the output pair's loads
+leaves about 0.1 V for the pull-down at slow_cold. Fix: no drop above the output
+pair. The preamplifier's own common drop keeps the output pair's off side under
+1.5 V (1.45 V worst over the mismatch run at slow_cold).
+
+**npn tail sources.** With IBIAS off, the pair emitters float near VDD - 0.5 V, so
+npn tails would see about 2 V. Fix: hv NMOS tails, and an input level referred to
+VDD so that the preamplifier does not see VDD in standby.
+
+**Open-loop tail replica.** The tail density moved with the rsil sheet, adding
+about 8% to the swing's spread. Fix: a small loop that holds a replica's rsil at
+the flat rppd voltage.
+
+**Follower collectors.** Separate collector resistors with 2 pF let VCE reach
+1.577 V at slow_cold (buffer_b). Fix: one shared resistor, whose two currents are
+in antiphase, so its drop holds through the edges (1.448 V worst).
+
+**Preamplifier offset.** The kit draws one area error per npn13G2 instance
+whatever its Nx, so Nx = 4 did not reduce the duty spread (46.5 to 48.0% over 20
+samples at tt). Fix: four Nx = 1 instances per side (47.0 to 47.9%).
