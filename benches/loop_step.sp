@@ -39,5 +39,9 @@ Xloop vdd 0 xo thr ibias kusxo_loop
 .meas tran cascode_v avg v(xloop.cascode) from=1.3u to=1.5u
 .meas tran emitter_v avg v(xloop.reference) from=1.3u to=1.5u
 .meas tran ibias_pin_v avg v(ibias) from=1.3u to=1.5u
+.meas tran vbc_200_v max par('v(xloop.base_detector) - v(xloop.collector_detector)') from=5u to=5.5u
+.meas tran vbc_300_v max par('v(xloop.base_detector) - v(xloop.collector_detector)') from=6.5u to=7u
+.meas tran vce_detector_max_v max par('v(xloop.collector_detector) - v(xloop.hold)') from=0 to=7u
+.meas tran vce_reference_max_v max par('v(xloop.collector_reference) - v(xloop.reference)') from=0 to=7u
 
 .end
