@@ -12,16 +12,16 @@ Vsup VS 0 {vdd}
 C0X XI XO 3.5p
 
 * motional current at the overtone's series resonance, 2 us at each of three amplitudes
-* The levels bracket the balance: 2.0 mA gave 0.40 V peak at XO (steady_a, tt, dev run).
-.param fm=100.256e6 i1=0.6m i2=1.0m i3=1.6m
+* The levels bracket the balance, found at 1.57 mA (balance_a, tt, dev run).
+.param fm=100.256e6 i1=0.8m i2=1.3m i3=2.0m
 Bmotional XO port_i I = (i1 + (i2-i1)*u(time-2u) + (i3-i2)*u(time-4u)) * sin(2*pi*fm*time)
 Vport port_i XI 0
 .save v(xi) v(xo) i(vport) @n.xdut.xloop.xmpthr.nsg13_hv_pmos[ids]
 
-* 100 points a cycle
+* 50 points a cycle, enough for the power balance and the crest VCE (see the datasheet)
 .control
 set filetype=binary
-tran 99.7p 6u 0 99.7p
+tran 199.5p 6u 0 199.5p
 write run.raw
 .endc
 .end

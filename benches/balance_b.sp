@@ -16,10 +16,10 @@ Bmotional XO port_i I = (i1 + (i2-i1)*u(time-2u) + (i3-i2)*u(time-4u)) * sin(2*p
 Vport port_i XI 0
 .save v(xi) v(xo) i(vport) @n.xdut.xloop.xmpthr.nsg13_hv_pmos[ids]
 
-* 100 points a cycle
+* 50 points a cycle, enough for the power balance and the crest VCE (see the datasheet)
 .control
 set filetype=binary
-tran 32.8p 6u 0 32.8p
+tran 65.5p 6u 0 65.5p
 write run.raw
 .endc
 .end

@@ -24,4 +24,9 @@
 .save v(xdut.xcore.xbb.p1)
 .save v(xdut.xcore.xbb.p2)
 .save v(xdut.xcore.xbb.p3)
+.save v(xdut.xloop.collector_detector)
+.save v(xdut.xloop.collector_reference)
+.save v(xdut.xloop.hold)
+.save v(xdut.xloop.level_diode)
+.save v(xdut.xloop.reference)
 .save v(xo)
