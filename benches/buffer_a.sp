@@ -1,11 +1,10 @@
 buffer_a: kusxo_buffer alone, fed with XO and XI of range A
 
-* Pin waveforms, sine amplitudes in V and phases in degrees against the XO
-* fundamental. These are placeholders until a whole-circuit steady_a run gives
-* the figures. XO carries its second harmonic in phase with its crest.
-.param freq=100e6 rsource=100
-.param xo_dc=0.75 xo_h1=0.2 xo_h2=0.01 xo_p2=-90 xo_h3=0 xo_p3=0
-.param xi_dc=0.75 xi_h1=0.27 xi_p1=180 xi_h2=0 xi_p2=0 xi_h3=0 xi_p3=0
+* Pin waveforms, amplitudes in V and phases in degrees against the XO
+* fundamental, fitted by kusxo.measure harmonics from steady_a at tt, 1.5 to 2 us (dev run before the loop presets).
+.param freq=100.256e6 rsource=100
+.param xo_dc=0.650 xo_h1=0.160 xo_h2=0.0036 xo_p2=6.4 xo_h3=0.0013 xo_p3=101.2
+.param xi_dc=0.631 xi_h1=0.125 xi_p1=-175.2 xi_h2=0.0005 xi_p2=6.8 xi_h3=0.0004 xi_p3=126.7
 
 * 30 ns lets the input coupling settle (time constant about 13 ns)
 .param tsettle=30n tstop={tsettle + 10/freq} tstep={1/(100*freq)}

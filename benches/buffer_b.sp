@@ -1,11 +1,10 @@
 buffer_b: kusxo_buffer alone, fed with XO and XI of range B
 
-* Pin waveforms, sine amplitudes in V and phases in degrees against the XO
-* fundamental. These are placeholders until a whole-circuit steady_b run gives
-* the figures. XO carries its second harmonic in phase with its crest.
-.param freq=304e6 rsource=52
-.param xo_dc=0.75 xo_h1=0.2 xo_h2=0.036 xo_p2=-90 xo_h3=0 xo_p3=0
-.param xi_dc=0.75 xi_h1=0.2 xi_p1=180 xi_h2=0 xi_p2=0 xi_h3=0 xi_p3=0
+* Pin waveforms, amplitudes in V and phases in degrees against the XO
+* fundamental, fitted by kusxo.measure harmonics from steady_b at tt, 0.8 to 1 us (dev run before the loop presets).
+.param freq=305.28e6 rsource=52
+.param xo_dc=0.777 xo_h1=0.256 xo_h2=0.0426 xo_p2=109.9 xo_h3=0.0120 xo_p3=-93.1
+.param xi_dc=0.729 xi_h1=0.149 xi_p1=-134.6 xi_h2=0.0135 xi_p2=110.0 xi_h3=0.0038 xi_p3=-92.2
 
 * 30 ns lets the input coupling settle (time constant about 13 ns)
 .param tsettle=30n tstop={tsettle + 10/freq} tstep={1/(100*freq)}

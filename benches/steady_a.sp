@@ -2,8 +2,9 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 
 .param range=0 ca=9 cb=15
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
-* motional current preset near its settled value (design value, see the steady_a note in the datasheet)
-.param i0=2.0m
+* motional current preset at the balance found by balance_a (tt, dev run); pin levels and
+* loop nodes preset at their settled means in steady_a (tt, dev run without presets)
+.param i0=1.76m
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/board.inc
@@ -12,7 +13,8 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 .param ftrap=100e6
 .include $ROOT/benches/probes.inc
 Vsup VS 0 {vdd}
-.save v(xi) v(xo) v(outp) v(outn) i(vsup)
+.ic v(xo)=0.650 v(xi)=0.631 v(xdut.xloop.hold)=0.316 v(xdut.xloop.out)=0.617
+.save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 200 points a cycle at 100.3 MHz, about 200 cycles
 .control

@@ -2,15 +2,17 @@ steady_b: range B oscillating on the preset SAW, amplitude loop closed
 
 .param range=1 ca=2 cb=2
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
-* motional current preset near its settled value (design value, see the steady_b note in the datasheet)
-.param i0=3.5m
+* motional current preset at the balance found by balance_b (tt, dev run); pin levels and
+* loop nodes preset at their settled means in steady_b (tt, dev run without presets)
+.param i0=5.8m
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/saw.inc
 .include $ROOT/benches/probes.inc
 Vsup VS 0 {vdd}
-.save v(xi) v(xo) v(outp) v(outn) i(vsup)
+.ic v(xo)=0.777 v(xi)=0.729 v(xdut.xloop.hold)=0.369 v(xdut.xloop.out)=0.689
+.save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 200 points a cycle at 305.3 MHz, about 300 cycles
 .control
