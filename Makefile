@@ -38,6 +38,7 @@ signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
+		$(PYTHON) -m kusxo.cputime build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 
 check: gmid probes-check test signoff

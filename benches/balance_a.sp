@@ -23,5 +23,6 @@ Vport port_i XI 0
 set filetype=binary
 tran 199.5p 6u 0 199.5p
 write run.raw
+rusage time
 .endc
 .end

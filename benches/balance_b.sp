@@ -21,5 +21,6 @@ Vport port_i XI 0
 set filetype=binary
 tran 65.5p 6u 0 65.5p
 write run.raw
+rusage time
 .endc
 .end

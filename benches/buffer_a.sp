@@ -36,6 +36,7 @@ save v(outp) v(outn)
 tran $&tstep $&tstop
 set filetype=binary
 write run.raw v(outp) v(outn)
+rusage time
 .endc
 
 .end

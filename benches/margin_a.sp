@@ -22,5 +22,6 @@ write run.raw v(xi) v(xo)
 alter rtrap = 2.4658
 ac dec 400 20e6 500e6
 write fund.raw v(xi) v(xo)
+rusage time
 .endc
 .end

@@ -15,5 +15,6 @@ Iport XO XI DC 0 AC 1
 set filetype=binary
 ac dec 400 50e6 1e9
 write run.raw v(xi) v(xo)
+rusage time
 .endc
 .end

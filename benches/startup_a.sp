@@ -20,5 +20,6 @@ op
 write standby.raw
 tran 5n 24u
 write run.raw
+rusage time
 .endc
 .end

@@ -18,5 +18,6 @@ op
 write standby.raw
 tran 5n 24u
 write run.raw
+rusage time
 .endc
 .end

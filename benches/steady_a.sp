@@ -21,5 +21,6 @@ Vsup VS 0 {vdd}
 set filetype=binary
 tran 50p 2u 0 50p
 write run.raw
+rusage time
 .endc
 .end

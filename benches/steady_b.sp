@@ -19,5 +19,6 @@ Vsup VS 0 {vdd}
 set filetype=binary
 tran 16.4p 1u 0 16.4p
 write run.raw
+rusage time
 .endc
 .end
