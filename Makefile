@@ -7,14 +7,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := margin_a margin_b startup_a startup_b steady_a steady_b buffer_a buffer_b balance_a balance_b
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all typical gmid probes probes-check test signoff check clean
+.PHONY: all setup typical gmid probes probes-check test signoff check clean
 
 all: typical
 
-typical: probes-check
-	@for bench in $(TYPICAL); do \
-		signoff sim signoff/kusxo.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
-	done
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# One mismatch sample keeps the balance benches to a few CPU minutes
+typical: setup probes-check
+	signoff sim signoff/kusxo.toml $(TYPICAL) --corner tt --samples 1 -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
 
 gmid:
 	$(PYTHON) -m kusxo.gmid --out build/gmid $(addprefix --corner ,$(CORNERS))
@@ -41,7 +44,7 @@ signoff:
 		$(PYTHON) -m kusxo.cputime build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 
-check: gmid probes-check test signoff
+check: setup gmid probes-check test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
