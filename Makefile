@@ -29,8 +29,7 @@ probes:
 probes-check:
 	@mkdir -p build/probes
 	$(PYTHON) -m kusxo.probes --out build/probes
-	diff -r -x '.*' build/probes benches --brief 2>/dev/null | grep -v '^Only in benches' ; \
-	for name in probes.inc npn_pairs.txt lv_pairs.txt; do \
+	@for name in probes.inc npn_pairs.txt lv_pairs.txt; do \
 		cmp -s build/probes/$$name benches/$$name || { echo "benches/$$name is stale: run make probes"; exit 1; }; \
 	done
 
