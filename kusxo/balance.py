@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from kusxo import measure, rawfile
+from kusxo import cli, measure, rawfile
 from kusxo.measure import MeasureError
 from kusxo.rawfile import RawFileError
 
@@ -94,12 +94,7 @@ def figures(args):
 
 
 def main(argv=None):
-    args = parse(argv)
-    try:
-        lines = figures(args)
-    except (RawFileError, MeasureError, ValueError) as error:
-        sys.exit(f"kusxo.balance: {error}")
-    print("\n".join(lines))
+    cli.run("kusxo.balance", parse, figures, (RawFileError, MeasureError, ValueError), argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from kusxo import rawfile
+from kusxo import cli, rawfile
 from kusxo.rawfile import RawFileError
 
 
@@ -92,12 +92,7 @@ def figures(args):
 
 
 def main(argv=None):
-    args = parse(argv)
-    try:
-        lines = figures(args)
-    except (RawFileError, ImpedanceError) as error:
-        sys.exit(f"kusxo.impedance: {error}")
-    print("\n".join(lines))
+    cli.run("kusxo.impedance", parse, figures, (RawFileError, ImpedanceError), argv)
 
 
 if __name__ == "__main__":

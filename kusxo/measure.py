@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from kusxo import rawfile
+from kusxo import cli, rawfile
 from kusxo.rawfile import RawFileError
 
 
@@ -272,12 +272,7 @@ def figures(args):
 
 
 def main(argv=None):
-    args = parse(argv)
-    try:
-        lines = figures(args)
-    except (RawFileError, MeasureError) as error:
-        sys.exit(f"kusxo.measure: {error}")
-    print("\n".join(lines))
+    cli.run("kusxo.measure", parse, figures, (RawFileError, MeasureError), argv)
 
 
 if __name__ == "__main__":
