@@ -48,3 +48,34 @@ in antiphase, so its drop holds through the edges (1.448 V worst).
 **Preamplifier offset.** The kit draws one area error per npn13G2 instance
 whatever its Nx, so Nx = 4 did not reduce the duty spread (46.5 to 48.0% over 20
 samples at tt). Fix: four Nx = 1 instances per side (47.0 to 47.9%).
+
+## Amplitude loop
+
+**Detector saturating at the crest.** The detector follower charges its hold
+capacitor in crest pulses of about 30 uA. They pulled the cascode source down,
+helped by the cascode's body effect, and kicked the shared cascode gate. At
+fast_cold the collector fell to 0.43 V and VBC reached 0.82 V (loop_step). Fix:
+0.5 pF on the detector collector to supply the pulses, 20 um cascodes, emitter
+levels about 0.1 V lower and a higher cascode gate. VBC is now 0.33 V or less at
+the target and 0.42 V or less at 0.3 V peak.
+
+**Throttle short of 80 uA at slow_hot.** A 7 pF OTA output capacitor (pole near
+150 kHz) had not settled within the bench's 1.5 us hold, so the throttle reached
+68 uA at 0.3 V peak. Fix: 3.5 pF, which gives the whole 100 uA at every corner.
+
+**Ripple on the throttle reading.** In the loop's stand-in bench the 25-times
+mirror's gate-drain capacitance couples XO into THR. Fix, in the bench only: two
+10 ns RC poles on the reading.
+
+## Whole circuit
+
+**Steady bench start.** With the motional current preset but the loop nodes and
+pin levels at their DC values, range A opened with XO swinging from 0.17 to
+1.46 V at fast_cold, and vce_steady_a read 1.554 V in the first sign-off run.
+The same start drifted XO's phase by tens of degrees while the loop settled, so
+the frequency over 0.5 us windows moved between -1600 and +1000 ppm (steady_a,
+tt, dev run). Cause: the preset state was far from the settled one, and the
+core current follows the throttle through the bias RC of about 1.5 us. Fix: the
+steady benches preset the motional current at the balance that balance_a and
+balance_b find, and XO, XI, the hold node and the OTA output at their settled
+means. vce_steady_a at fast_cold then read 1.353 V.
