@@ -18,13 +18,13 @@ Bmotional XO port_i I = (i1 + (i2-i1)*u(time-2u) + (i3-i2)*u(time-4u)) * sin(2*p
 Vport port_i XI 0
 .save v(xi) v(xo) i(vport) @n.xdut.xloop.xmpthr.nsg13_hv_pmos[ids]
 
-* 50 points a cycle, enough for the power balance and the crest VCE (see the datasheet)
 * Looser reltol halves the CPU time here. Against reltol=1e-4 it moved balance_b's
 * balance by 0.2% and its VCE by 0.2 mV (tt sample 1, dev runs).
 .options reltol=1e-3
 
 .control
 set filetype=binary
+* at least 50 points a cycle, enough for the power balance and the crest VCE
 tran 199.5p 6u 0 199.5p
 write run.raw
 rusage time
