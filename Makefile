@@ -14,9 +14,9 @@ all: typical
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# One mismatch sample keeps the balance benches to a few CPU minutes
+# Two mismatch samples keep the balance benches to a few CPU minutes
 typical: setup probes-check
-	signoff sim signoff/kusxo.toml $(TYPICAL) --corner tt --samples 1 -j $(JOBS) --out build/typical
+	signoff sim signoff/kusxo.toml $(TYPICAL) --corner tt --samples 2 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 
 gmid:

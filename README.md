@@ -76,7 +76,7 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages and runs the typical-corner benches of both ranges (one mismatch sample), then prints their table |
+| `make` | installs the Python packages and runs the typical-corner benches of both ranges (two mismatch samples where a row has any), then prints their table |
 | `make check` | the test command: gm/ID tables, probe-list check, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
 | `make gmid` | gm/ID and bipolar tables for every corner in `build/gmid` |
 | `make probes` | rewrites the device probe lists after a netlist change |
