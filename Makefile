@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := margin_a margin_b startup_a startup_b steady_a steady_b buffer_a buffer_b balance_a balance_b
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup typical gmid probes probes-check test signoff check clean
+.PHONY: all setup typical blocks gmid probes probes-check test signoff check clean
 
 all: typical
 
@@ -18,6 +18,10 @@ setup:
 typical: setup probes-check
 	signoff sim signoff/kusxo.toml $(TYPICAL) --corner tt --samples 2 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
+
+# Loop block benches at tt, outside CI
+blocks: setup
+	signoff sim benches/blocks.toml loop_step loop_standby loop_closed loop_ota_ac --corner tt -j $(JOBS) --out build/blocks
 
 gmid:
 	$(PYTHON) -m kusxo.gmid --out build/gmid $(addprefix --corner ,$(CORNERS))

@@ -35,8 +35,8 @@ it once the swing at XO reaches its target, which keeps every npn13G2 under its
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 2.25 to 2.75 V | the only supply |
-| XI | analog | 0.63 to 0.73 V mean while oscillating | resonator, core base, CA bank |
-| XO | analog | 0.65 to 0.78 V mean while oscillating | resonator, core collector, CB bank, trap coil in range A |
+| XI | analog | mean 0.63 V (A) and 0.73 V (B) at tt while oscillating | resonator, core base, CA bank |
+| XO | analog | mean 0.65 V (A) and 0.78 V (B) at tt while oscillating | resonator, core collector, CB bank, trap coil in range A |
 | IREF | input | 20 uA into the pin | reference current |
 | EN | input | 1.2 V logic | high enables the macro |
 | RANGE | input | 1.2 V logic | low selects range A, high range B |
@@ -49,7 +49,36 @@ range B, chosen for the worst corner's margin.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic view (no layout is drawn yet) in the
+CI run of commit 186bc70 on a clean clone, `signoff run signoff/kusxo.toml`, whose
+verdict was SIGNOFF OPEN with every open item in `signoff/pending`. The worst
+figure over the four corners is given, with the range over the corners in brackets.
+
+| Row | Figure | Specification | Worst (range) | Corner |
+|---|---|---|---|---|
+| margin_b | range B margin at 304 MHz | at least 2 | 2.28 (2.28 to 2.64) | slow_hot |
+| margin_a | range A margin at 100 MHz | at least 3 | 4.37 (4.37 to 5.90) | fast_cold |
+| fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 431 ohm (431 to 521) | fast_cold |
+| osc_a_tt, osc_a | range A frequency error | at most 1000 ppm | 438 ppm (-245 to 438) | tt |
+| osc_b_tt, osc_b | range B frequency error | at most 1000 ppm | -219 to 70 ppm (-131 at tt) | slow_hot |
+| swing_a | range A output swing, each side | 0.6 to 0.9 V | 0.695 to 0.776 V | fast_cold |
+| swing_b | range B output swing, each side | 0.6 to 0.9 V | 0.697 to 0.782 V | fast_cold |
+| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.5 to 50.9% | slow_hot |
+| duty_b | range B duty, 20 samples a corner | 45 to 55% | 51.3 to 52.8% | fast_cold |
+| vce_startup_a/b | npn VCE, power-up and enable | at most 1.5 V | 1.23 V (A), 1.37 V (B) | slow_cold |
+| vce_steady_a/b | npn VCE, oscillating | at most 1.5 V | 1.39 V (A), 1.40 V (B) | slow_cold |
+| lv_startup_a/b | sg13_lv terminal pairs, power-up and enable | at most 1.32 V | 1.221 V | fast_cold |
+| lv_steady_a/b | sg13_lv terminal pairs, oscillating | at most 1.32 V | 1.223 V | fast_cold |
+| vce_loop_a/b | npn VCE at the closed-loop balance, 10 samples | at most 1.5 V | 1.31 V (A), 1.31 V (B) | tt |
+| idd_b | range B supply current, loop settled | at most 20 mA | 5.67 mA | tt |
+| settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold |
+| loop_pm_a/b, agree_a/b, pushing_a | envelope model rows |  | not built (signoff/pending) |  |
+| jitter_a, pulling_temp_a | stretch rows, model |  | not built |  |
+
+In that run the amplitude loop balanced range A at a motional current of 1.75 mA
+and range B at 5.71 mA (tt, mismatch sample 1), with the throttle removing 30 uA
+and 44 uA of the mirror input. The high output level is 1.65 V at tt (VDD - 0.85 V) and the low
+level 0.92 V (steady_a, steady_b).
 
 ## How it is built and checked
 
@@ -80,7 +109,36 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 | `make check` | the test command: gm/ID tables, probe-list check, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
 | `make gmid` | gm/ID and bipolar tables for every corner in `build/gmid` |
 | `make probes` | rewrites the device probe lists after a netlist change |
+| `make blocks` | runs the amplitude loop's block benches at tt (benches/blocks.toml) |
 
 `.ci/run` installs what it uses and calls `make check`.
 
-CI_TIME
+## CI time
+
+The same CI run took 585 s of wall time on 8 cores and 59.2 CPU minutes (58.4
+user, 0.8 system), against a budget of 90. The ngspice analysis time of each
+bench, as the CI log prints it:
+
+| Bench | Runs | ngspice s |
+|---|---|---|
+| balance_a | 10 | 633 |
+| balance_b | 10 | 1600 |
+| buffer_a | 80 | 112 |
+| buffer_b | 80 | 139 |
+| margin_a, margin_b | 8 | 4 |
+| startup_a, startup_b | 8 | 67 |
+| steady_a | 4 | 322 |
+| steady_b | 4 | 451 |
+
+The balance benches take two thirds of the time. Their ngspice step is set by
+the buffer's edges rather than by the 50 points a cycle asked for, so they run at
+reltol 1e-3, which moved the balance by 0.2% against 1e-4 in a dev run of balance_b.
+
+## Status
+
+The circuit is built in schematic and oscillates in both ranges at every corner.
+Not built yet: the envelope model and its benches, the drawn and extracted core
+with its own configuration and the margins rerun on it, the planted faults, the
+kit-rule script, the datasheet and some crossing runs. `signoff/pending` lists
+each of them. The startup benches solve their standby point (EN low at full
+supply) through ngspice's transient fallback, which signoff notes.
