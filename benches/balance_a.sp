@@ -12,7 +12,7 @@ Vsup VS 0 {vdd}
 C0X XI XO 3.5p
 
 * motional current at the overtone's series resonance, 2 us at each of three amplitudes
-* The levels bracket the balance, found at 1.57 mA (balance_a, tt, dev run).
+* The levels bracket the balance, found at 1.75 mA (balance_a, tt sample 1, CI run of 186bc70).
 .param fm=100.256e6 i1=0.8m i2=1.3m i3=2.0m
 Bmotional XO port_i I = (i1 + (i2-i1)*u(time-2u) + (i3-i2)*u(time-4u)) * sin(2*pi*fm*time)
 Vport port_i XI 0

@@ -10,7 +10,7 @@ Vsup VS 0 {vdd}
 C0S XI XO 4p
 
 * motional current at the SAW's series resonance, 2 us at each of three amplitudes
-* The levels bracket the balance: the circuit gave -13.8 ohm at 5 mA (balance_b, tt, dev run).
+* The levels bracket the balance, found at 5.71 mA (balance_b, tt sample 1, CI run of 186bc70).
 .param fm=305.28e6 i1=3.5m i2=5m i3=7m
 Bmotional XO port_i I = (i1 + (i2-i1)*u(time-2u) + (i3-i2)*u(time-4u)) * sin(2*pi*fm*time)
 Vport port_i XI 0

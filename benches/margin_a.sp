@@ -18,7 +18,7 @@ set filetype=binary
 ac dec 400 20e6 500e6
 write run.raw v(xi) v(xo)
 
-* trap loss for Q 40 at 33.4 MHz, the worse case for the fundamental
+* trap loss for Q 40 at 33.4 MHz for the fundamental's figure
 alter rtrap = 2.4658
 ac dec 400 20e6 500e6
 write fund.raw v(xi) v(xo)

@@ -27,12 +27,12 @@ XNC VCP IREF SC VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10
 XNL ILOOP IREF SL VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XNF IBUF IREF SF VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* core mirror input, 1 uA/um at 100 uA (gm/ID 8, VSG 0.9 V); the loop's throttle feeds THR
+* core mirror input, 0.9 uA/um at 90 uA in range B (gm/ID 8, VSG 0.9 V); the loop's throttle feeds THR
 XPD THR THR VDD VDD sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
 * pilot leg, a fifth of the input, straight off THR
-* It charges XI to VBE before the main legs arrive. Half of its 20 uA flows
-* through Rf into CA, so XO leads XI by only 0.2 V while XI charges.
+* It charges XI to VBE before the main legs arrive. Half of its 18 uA (range B)
+* flows through Rf into CA, so XO leads XI by only 0.2 V while XI charges.
 XPP ICORE THR VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * main legs, 25 times the input, behind about 1.5 us of RC
@@ -40,10 +40,10 @@ XPP ICORE THR VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=
 XRD THR GATE VSS rppd w=0.5u l=261u b=0
 XPO CS GATE VDD VDD sg13_hv_pmos w=2500u l=1u ng=250 as=478p ad=475p ps=2616u pd=2595u
 
-* output cascode, 5 uA/um at 2.5 mA, keeps the main legs' drain capacitance off XO
+* output cascode, 4.5 uA/um at 2.25 mA, keeps the main legs' drain capacitance off XO
 XPC ICORE VCP CS VDD sg13_hv_pmos w=500u l=0.4u ng=50 as=98p ad=95p ps=539.6u pd=519u
 
-* cascode gate, one replica VSG plus 0.45 V below VDD
+* cascode gate, one replica VSG plus 0.45 V (22 kOhm at 20 uA) below VDD
 XRC VDD RC VSS rppd w=0.5u l=43u b=0
 XPR VCP VCP RC VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends kusxo_bias

@@ -41,7 +41,7 @@ sign-off runs are the CI's ``signoff run signoff/kusxo.toml``.
      - A pilot leg of a fifth of the mirror input charges XI first, and the
        main legs follow through 135 kOhm into their own gate capacitance
        (about 1.5 us). There is no clamp. A first cut with a 0.5 us RC and a
-       50 uA pilot still lifted XO to 1.4 V (doc/failures.md).
+       50 uA pilot still lifted XO to 1.4 V (Design failures, Core and bias).
      - startup_a/b at every corner (settle, vce_startup, lv_startup)
    * - 4
      - A series resistor is no level shift for an npn that stops conducting,

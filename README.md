@@ -131,7 +131,9 @@ bench, as the CI log prints it:
 | steady_b | 4 | 451 |
 
 The balance benches take two thirds of the time. Their ngspice step is set by
-the buffer's edges rather than by the 50 points a cycle asked for, so they run at
+its truncation-error control (about 70 points a cycle in range B at reltol 1e-4)
+rather than by
+the 50 points a cycle asked for, so they run at
 reltol 1e-3, which moved the balance by 0.2% against 1e-4 in a dev run of balance_b.
 
 ## Status
