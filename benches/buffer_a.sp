@@ -1,10 +1,12 @@
 buffer_a: kusxo_buffer alone, fed with XO and XI of range A
 
-* Pin waveforms, amplitudes in V and phases in degrees against the XO
-* fundamental, fitted by kusxo.measure harmonics from steady_a at tt, 1.5 to 2 us (dev run before the loop presets).
+* Pin waveforms, amplitudes in V and phases in degrees against the XO fundamental,
+* fitted by kusxo.measure harmonics over 1.5 to 2 us of steady_a at slow_cold, the corner
+* with the smallest XO swing (0.300 V pp against 0.325 to 0.450 V at the others; schematic
+* runs of the EN-fall steady decks). The smallest slope gives the largest offset-driven duty error.
 .param freq=100.256e6 rsource=100
-.param xo_dc=0.650 xo_h1=0.160 xo_h2=0.0036 xo_p2=6.4 xo_h3=0.0013 xo_p3=101.2
-.param xi_dc=0.631 xi_h1=0.125 xi_p1=-175.2 xi_h2=0.0005 xi_p2=6.8 xi_h3=0.0004 xi_p3=126.7
+.param xo_dc=0.664 xo_h1=0.148 xo_h2=0.00067 xo_p2=-3.7 xo_h3=0.00025 xo_p3=121.7
+.param xi_dc=0.677 xi_h1=0.120 xi_p1=179.8 xi_h2=0.00005 xi_p2=-49.1 xi_h3=0.0001 xi_p3=30.0
 
 * 30 ns lets the input coupling settle (time constant about 13 ns)
 .param tsettle=30n tstop={tsettle + 10/freq} tstep={1/(100*freq)}

@@ -1,10 +1,12 @@
 buffer_b: kusxo_buffer alone, fed with XO and XI of range B
 
-* Pin waveforms, amplitudes in V and phases in degrees against the XO
-* fundamental, fitted by kusxo.measure harmonics from steady_b at tt, 0.8 to 1 us (dev run before the loop presets).
+* Pin waveforms, amplitudes in V and phases in degrees against the XO fundamental,
+* fitted by kusxo.measure harmonics over 0.8 to 1 us of steady_b at slow_hot, the corner
+* with the smallest XO swing (0.359 V pp against 0.428 to 0.462 V at the others; schematic
+* runs of the EN-fall steady decks). The smallest slope gives the largest offset-driven duty error.
 .param freq=305.28e6 rsource=52
-.param xo_dc=0.777 xo_h1=0.256 xo_h2=0.0426 xo_p2=109.9 xo_h3=0.0120 xo_p3=-93.1
-.param xi_dc=0.729 xi_h1=0.149 xi_p1=-134.6 xi_h2=0.0135 xi_p2=110.0 xi_h3=0.0038 xi_p3=-92.2
+.param xo_dc=0.711 xo_h1=0.176 xo_h2=0.0194 xo_p2=66.1 xo_h3=0.0054 xo_p3=-164.6
+.param xi_dc=0.623 xi_h1=0.145 xi_p1=-151.3 xi_h2=0.0059 xi_p2=66.6 xi_h3=0.0017 xi_p3=-164.1
 
 * 30 ns lets the input coupling settle (time constant about 13 ns)
 .param tsettle=30n tstop={tsettle + 10/freq} tstep={1/(100*freq)}

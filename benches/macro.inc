@@ -8,10 +8,12 @@ Rsup VS VDD 0.5
 
 * 1.2 V logic drivers behind 1 kOhm with 1 ns edges
 * Static pins reach their level at tctl (ctl0 = 1 holds them there from the start);
-* EN rises at ten (en0 = 1 holds it high from the start), and en_dc sets it for DC analyses.
+* EN rises at ten (en0 = 1 holds it high from the start) and falls at toff, and en_dc
+* sets it for DC analyses. A deck moves toff with a .param placed after this file.
+.param toff=1
 Vrange drange 0 DC {vddl*range} PWL(0 {vddl*range*ctl0} {tctl} {vddl*range})
 Rrange drange RANGE 1k
-Ven den 0 DC {vddl*en_dc} PWL(0 {vddl*en0} {ten} {vddl*en0} {ten+1n} {vddl})
+Ven den 0 DC {vddl*en_dc} PWL(0 {vddl*en0} {ten} {vddl*en0} {ten+1n} {vddl} {toff} {vddl} {toff+1n} 0)
 Ren den EN 1k
 Vca0 dca0 0 DC {vddl*bit0a} PWL(0 {vddl*bit0a*ctl0} {tctl} {vddl*bit0a})
 Vca1 dca1 0 DC {vddl*bit1a} PWL(0 {vddl*bit1a*ctl0} {tctl} {vddl*bit1a})

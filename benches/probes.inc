@@ -8,22 +8,22 @@
 .save v(xdut.xbuf.pre_n)
 .save v(xdut.xbuf.pre_p)
 .save v(xdut.xbuf.pre_tail)
-.save v(xdut.xcore.xba.g0)
-.save v(xdut.xcore.xba.g1)
-.save v(xdut.xcore.xba.g2)
-.save v(xdut.xcore.xba.g3)
-.save v(xdut.xcore.xba.p0)
-.save v(xdut.xcore.xba.p1)
-.save v(xdut.xcore.xba.p2)
-.save v(xdut.xcore.xba.p3)
-.save v(xdut.xcore.xbb.g0)
-.save v(xdut.xcore.xbb.g1)
-.save v(xdut.xcore.xbb.g2)
-.save v(xdut.xcore.xbb.g3)
-.save v(xdut.xcore.xbb.p0)
-.save v(xdut.xcore.xbb.p1)
-.save v(xdut.xcore.xbb.p2)
-.save v(xdut.xcore.xbb.p3)
+.save v(xdut.xcore.xba_g0)
+.save v(xdut.xcore.xba_g1)
+.save v(xdut.xcore.xba_g2)
+.save v(xdut.xcore.xba_g3)
+.save v(xdut.xcore.xba_p0)
+.save v(xdut.xcore.xba_p1)
+.save v(xdut.xcore.xba_p2)
+.save v(xdut.xcore.xba_p3)
+.save v(xdut.xcore.xbb_g0)
+.save v(xdut.xcore.xbb_g1)
+.save v(xdut.xcore.xbb_g2)
+.save v(xdut.xcore.xbb_g3)
+.save v(xdut.xcore.xbb_p0)
+.save v(xdut.xcore.xbb_p1)
+.save v(xdut.xcore.xbb_p2)
+.save v(xdut.xcore.xbb_p3)
 .save v(xdut.xloop.collector_detector)
 .save v(xdut.xloop.collector_reference)
 .save v(xdut.xloop.hold)

@@ -12,6 +12,9 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 .include $ROOT/benches/trap.inc
 .param ftrap=100e6
 .include $ROOT/benches/probes.inc
+
+* EN falls while oscillating, so the shut-off counts in the stress figures
+.param toff=2u
 Vsup VS 0 {vdd}
 .ic v(xo)=0.650 v(xi)=0.631 v(xdut.xloop.hold)=0.316 v(xdut.xloop.out)=0.617
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
@@ -19,7 +22,7 @@ Vsup VS 0 {vdd}
 * 200 points a cycle at 100.3 MHz, about 200 cycles
 .control
 set filetype=binary
-tran 50p 2u 0 50p
+tran 50p 2.15u 0 50p
 write run.raw
 rusage time
 .endc

@@ -10,6 +10,9 @@ steady_b: range B oscillating on the preset SAW, amplitude loop closed
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/saw.inc
 .include $ROOT/benches/probes.inc
+
+* EN falls while oscillating, so the shut-off counts in the stress figures
+.param toff=1u
 Vsup VS 0 {vdd}
 .ic v(xo)=0.777 v(xi)=0.729 v(xdut.xloop.hold)=0.369 v(xdut.xloop.out)=0.689
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
@@ -17,7 +20,7 @@ Vsup VS 0 {vdd}
 * 200 points a cycle at 305.3 MHz, about 300 cycles
 .control
 set filetype=binary
-tran 16.4p 1u 0 16.4p
+tran 16.4p 1.15u 0 16.4p
 write run.raw
 rusage time
 .endc

@@ -8,8 +8,11 @@ XBUF VDD VSS XO XI OUTP OUTN IBUF kusxo_buffer
 
 * wire loads until the top is drawn
 * These stay out of the block cells, so LVS of a drawn block never sees them.
-CWXI XI VSS 60f
-CWXO XO VSS 80f
+* XI and XO keep only the routing outside the drawn core, about 200 um (XI to the
+* pad and the buffer) and 350 um (XO to the pad, the buffer, the detector and the
+* bias cascode) of 2 um Metal3 at 0.1 fF/um.
+CWXI XI VSS 20f
+CWXO XO VSS 35f
 CWTHR THR VSS 30f
 CWLOOP ILOOP VSS 20f
 CWBUF IBUF VSS 20f

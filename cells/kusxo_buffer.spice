@@ -4,9 +4,17 @@
 
 * Bias input
 XMP0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; diode for the 20 uA that IBIAS sinks, gm/ID 8
-XMP1 flat_gate IBIAS VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA into the flat reference
-XMP2 sense IBIAS VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA load of the sense device
-XMP4 mirror_gate IBIAS VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down and level mirror
+
+* Slow release of the bias
+* The mirror gates follow IBIAS through about 300 ns of RC, so at EN low every
+* current here fades together and the input level keeps up with the tails. A
+* fast release left the preamplifier's tail low while its collectors rose and
+* took its VCE past 1.5 V at fast_cold.
+XRbias IBIAS bias_gate VSS rppd w=0.5u l=194u b=0 ; 100 kOhm
+XCbias bias_gate VDD cap_cmim w=36u l=36u ; 2 pF
+XMP1 flat_gate bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA into the flat reference
+XMP2 sense bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA load of the sense device
+XMP4 mirror_gate bias_gate VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down and level mirror
 
 * Flat reference
 XM1 flat_gate flat_gate flat VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, gm/ID 12, matched to XM2
@@ -19,7 +27,7 @@ XRflat flat VSS VSS rppd w=1u l=48u b=0 ; 12.5 kOhm, 0.27 V, under 0.35 V at slo
 XM2 sense flat_gate replica VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, same VGS as XM1
 XRreplica replica VSS VSS rsil w=1u l=298u b=0 ; 2.08 kOhm, 120 uA at 0.25 V
 XMR tail_gate tail_gate replica VSS sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; replica unit, 100 uA, gm/ID 10
-XMP3 loop_source IBIAS VDD VDD sg13_hv_pmos w=192u l=1u ng=1 as=65.3p ad=65.3p ps=384.7u pd=384.7u ; cuts the loop with IBIAS off, 160 uA limit
+XMP3 loop_source bias_gate VDD VDD sg13_hv_pmos w=192u l=1u ng=1 as=65.3p ad=65.3p ps=384.7u pd=384.7u ; cuts the loop with IBIAS off, 160 uA limit
 XMP5 tail_gate sense loop_source VDD sg13_hv_pmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u ; loop driver, 110 uA, gm/ID 10
 XCloop sense VDD cap_cmim w=26u l=26u ; dominant pole, 1 pF
 XRgate tail_gate VSS VSS rppd w=0.5u l=194u b=0 ; 100 kOhm, holds the tail gates low with IBIAS off

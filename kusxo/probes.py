@@ -3,6 +3,8 @@
 Reads the hand-written cells, walks the hierarchy from the top cell as the
 benches place it (instance xdut, ports on nodes of the same names, VSS on 0)
 and writes the .save lines and the node pairs that the stress figures use.
+A drawn cell is simulated from its flat extracted netlist, where the node n of
+its instance x1 is named x1_n, so its inner nodes are written that way.
 """
 
 import argparse
@@ -13,6 +15,7 @@ TOP = "kusxo"
 INSTANCE = "xdut"
 NPN = "npn13g2"
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
+DRAWN = ("kusxo_core",)
 
 
 def logical_lines(text):
@@ -47,22 +50,24 @@ def read_cells(folder):
     return cells
 
 
-def flatten(cells, cell, path, mapping, found):
+def flatten(cells, cell, path, mapping, found, drawn, separator="."):
+    inner_separator = "_" if separator == "_" or cell in drawn else "."
     for instance, nodes, model in cells[cell]["instances"]:
-        here = [mapping.get(n, f"{path}.{n}") for n in nodes]
+        here = [mapping.get(n, f"{path}{separator}{n}") for n in nodes]
+        inner_path = f"{path}{separator}{instance}"
         if model in cells:
             inner = dict(zip(cells[model]["ports"], here))
-            flatten(cells, model, f"{path}.{instance}", inner, found)
+            flatten(cells, model, inner_path, inner, found, drawn, inner_separator)
         else:
-            found.append((f"{path}.{instance}", model, here))
+            found.append((inner_path, model, here))
 
 
-def devices(folder):
+def devices(folder, drawn=DRAWN):
     cells = read_cells(folder)
     ports = cells[TOP]["ports"]
     mapping = {p: ("0" if p == "vss" else p) for p in ports}
     found = []
-    flatten(cells, TOP, INSTANCE, mapping, found)
+    flatten(cells, TOP, INSTANCE, mapping, found, set(drawn))
     return found
 
 
@@ -70,8 +75,8 @@ def vector(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def write(folder, out):
-    found = devices(folder)
+def write(folder, out, drawn=DRAWN):
+    found = devices(folder, drawn)
     npn_pairs = [(n[0], n[2]) for _, model, n in found if model == NPN]
     lv_pairs = []
     for _, model, nodes in found:
@@ -93,8 +98,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--out", default="benches")
+    parser.add_argument("--drawn", nargs="*", default=list(DRAWN), help="cells simulated from their extracted netlists")
     args = parser.parse_args()
-    npn, lv = write(args.cells, args.out)
+    npn, lv = write(args.cells, args.out, args.drawn)
     print(f"{npn} npn13G2 pairs, {lv} sg13_lv pairs")
 
 
