@@ -2,12 +2,13 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNERS := tt slow_hot slow_cold fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := margin_a margin_b startup_a startup_b steady_a steady_b buffer_a buffer_b balance_a balance_b
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup typical blocks gmid probes probes-check layout rules test signoff check clean
+.PHONY: all setup typical blocks crossings gmid probes probes-check layout rules klvs test signoff check clean
 
 all: typical
 
@@ -22,6 +23,20 @@ typical: setup probes-check layout
 # Loop block benches at tt, outside CI
 blocks: setup
 	signoff sim benches/blocks.toml loop_step loop_standby loop_closed loop_ota_ac --corner tt -j $(JOBS) --out build/blocks
+
+# Crossings of process, supply and passives beyond the sign-off corners, outside CI
+CROSSING_CORNERS := fast_hot_low slow_hot_bcs slow_cold_bcs fast_cold_wcs
+CROSSING_BENCHES := margin_a margin_b startup_a startup_b buffer_a buffer_b loop_step loop_closed steady_a steady_b
+
+# Every case runs even after a failure, and any failure fails the target
+crossings: setup layout
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
+		signoff sim benches/crossings.toml loop_step loop_closed --corner $$corner --at range_b=1 -j 2 --out build/crossings/$${corner}_loop_b || status=1; \
+	done; \
+	signoff sim benches/crossings.toml startup_a startup_b --corner fast_cold --at temp=125 -j 2 --out build/crossings/fast_hot_high || status=1; \
+	exit $$status
 
 gmid:
 	$(PYTHON) -m kusxo.gmid --out build/gmid $(addprefix --corner ,$(CORNERS))
@@ -38,8 +53,12 @@ probes-check:
 	done
 
 # Drawn blocks, written to build/layout
+# The whole-macro benches simulate the core's extraction with its parallel
+# fingers merged, which runs about four times faster than one device a finger.
 layout:
 	$(PYTHON) layout/kusxo_core.py
+	signoff extract signoff/kusxo_core.toml
+	$(PYTHON) -m kusxo.merge build/extracted/kusxo_core.spice --out build/layout/kusxo_core_merged.spice
 
 # LU.b and wide-metal spacing of the drawn core; stands in for the rows that
 # signoff cannot run (tool: rows of signoff/pending)
@@ -49,6 +68,16 @@ rules: layout
 	@awk '/^lu_tie_um =/ {tie = $$3} /^spacing_violations =/ {count = $$3} \
 		END {if (tie == "" || count == "") {print "rules: figures missing"; exit 1} \
 		if (tie + 0 > 20 || count + 0 > 0) {print "rules: LU.b over 20 um or spacing violated"; exit 1}}' build/layout/rules.txt
+
+# The kit's KLayout LVS on the same GDS; it exits 0 on a mismatch, so its summary is read
+KLVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+klvs: layout
+	@mkdir -p build/klvs
+	$(PYTHON) -m kusxo.cdl cells/kusxo_core.spice cells/kusxo_bank.spice --out build/klvs/kusxo_core.cdl
+	$(KLAYOUT_PYTHON) $(KLVS) --layout build/layout/kusxo_core.gds --netlist build/klvs/kusxo_core.cdl \
+		--topcell kusxo_core --run_dir build/klvs/run > build/klvs/log 2>&1 || { tail -20 build/klvs/log; exit 1; }
+	@grep -E "\| (Status|Outcome) " build/klvs/log
+	@grep -qE "\| Status +\| PASS " build/klvs/log || { echo "klvs: KLayout LVS did not pass"; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -60,7 +89,7 @@ signoff: layout
 		$(PYTHON) -m kusxo.cputime build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 
-check: setup gmid probes-check layout rules test signoff
+check: setup gmid probes-check layout rules klvs test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
