@@ -98,9 +98,11 @@ sign-off runs are the CI's ``signoff run signoff/kusxo.toml``.
      - Range A's margin and fundamental resistance are never measured on the
        extracted core.
      - high
-     - Not built yet. margin_a and margin_b must instantiate the core netlist
-       extracted in the same CI run and fail when it is missing.
-     - listed in signoff/pending until the core is drawn
+     - The core is drawn (layout/kusxo_core.py), and the layout key of
+       kusxo_core in signoff/kusxo.toml makes every whole-macro bench simulate
+       the netlist extracted in the same run. A missing GDS or extraction
+       fails the run.
+     - margin_a, fund_a, margin_b and every other row of signoff/kusxo.toml
    * - 12
      - No cascode gate level lets the output pair work from 2.25 V to 2.75 V.
      - high
@@ -116,3 +118,83 @@ sign-off runs are the CI's ``signoff run signoff/kusxo.toml``.
      - The datasheet gives the high level as about VDD - 0.85 V, and steady_a/b
        print both output levels (out_high, out_low).
      - steady_a/b
+
+Review of the first landing
+---------------------------
+
+A second review read the netlists, decks and waveforms of the CI run of
+b921dc6, reran benches at other corners and ran off-nominal cases. The table
+gives each finding and the run or row that now covers it. Figures marked "dev"
+come from ``signoff sim`` at one corner; the others from the CI run that the
+README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - VCE at the loop's balance was seen only at tt. Range A at slow_hot did
+       not bracket its balance, and both balance benches stopped with
+       "Timestep too small" at fast_cold.
+     - high
+     - BALANCE_FIX
+     - vce_balance_a, vce_balance_b at every corner; vce_loop_a/b with
+       mismatch
+   * - R2
+     - A transient's frequency is no precision figure: steady_b at tt read
+       -131 ppm at 200 points a cycle and +183 ppm at 800.
+     - medium
+     - osc_a/b stay as mode checks (the oscillator runs on the wanted
+       overtone or SAW mode, within 1000 ppm). No document quotes them as
+       frequency accuracy. Pulling and pushing will come from the load
+       capacitance in the envelope model.
+     - osc_a/b, osc_a_tt/osc_b_tt
+   * - R3
+     - The buffer benches replayed tt's pin waveforms at every corner, while
+       XO swings 0.30 to 0.46 V peak to peak over the corners.
+     - medium
+     - buffer_a and buffer_b now replay the corner with the smallest XO
+       swing: steady_a at slow_cold (0.300 V) and steady_b at slow_hot
+       (0.359 V), harmonics fitted by kusxo.measure from the schematic steady
+       runs with EN falling (dev). Their duty over 10 samples a corner stayed
+       within 49.2 to 51.1% (dev).
+     - duty_a, duty_b at every corner with 20 samples
+   * - R4
+     - The CI run took 89 CPU minutes on another machine, 48 of them in
+       balance_b, and the balance rows at every corner and the extracted core
+       add to that.
+     - high
+     - CI_FIX
+     - the CI log's CPU minutes (README, CI time)
+   * - R5
+     - Range B's margin had no room for the drawing: 2.28 at slow_hot on the
+       schematic, and layout only adds capacitance.
+     - high
+     - MARGIN_FIX
+     - margin_b, core_margin_b
+   * - R6
+     - EN falling while the SAW rang lifted pre_n above pre_tail by 1.517 V at
+       fast_cold.
+     - high
+     - The tails lost their current within 5 ns while the input level took
+       about 50 ns to follow. The buffer's PMOS mirror gates now follow IBIAS
+       through 100 kOhm and 2 pF, so all buffer currents fade together
+       (1.341 V after the fall at fast_cold, dev). steady_a and steady_b end
+       with EN falling, and their vce_max_v and lv_max_v cover the whole run
+       while the other figures stop at the fall.
+     - vce_steady_a/b, lv_steady_a/b at every corner
+   * - R7
+     - The buffer's tail-replica loop is a feedback amplifier whose stability
+       was not shown.
+     - medium
+     - benches/tailloop.sp breaks the loop at XMP5's gate with Tian's probe
+       (M. Tian et al., "Striving for small-signal stability", IEEE Circuits
+       and Devices Magazine, 2001) on an unchanged operating point. The phase
+       margin is 77 to 95 degrees over the corners (dev).
+     - tail_loop_pm at every corner
+

@@ -1,18 +1,66 @@
 # Crossing runs
 
-The sign-off corners pair slow with hot and cold, and fast with cold at the
-highest supply. The runs below cross the fast process with 125 C, which no
-corner covers, and are made outside CI with `signoff sim`, schematic view.
+The sign-off corners move every device the same way. Slow MOS devices come with
+the worst-case resistor, capacitor and HBT models at the low supply, hot and
+cold, and fast MOS devices come with the best-case ones, cold at the high supply.
+The crossing runs below break those pairings. Fast devices are run hot at the low
+supply, and the passives and the npn13G2 are set against the MOS corner. Slow and
+cold at the low supply is the slow_cold corner itself, so it is not repeated.
+
+`make crossings` runs them outside CI on two cores. The benches come from
+`benches/crossings.toml`, which includes `signoff/kusxo.toml`, so every row is
+judged against its sign-off limit. It adds the crossing corners below and the
+amplitude loop's block benches (loop_step, loop_closed). `--at` sets only the
+supply, the temperature and deck parameters, so the passive corners need their
+own `[[corner]]` entries. The loop benches run a second time with
+`--at range_b=1` for the SAW frequency.
+
+| Case | MOS | VDD | Temperature | res, cap, hbt | Control pins |
+|---|---|---|---|---|---|
+| fast_hot_low | ff | 2.25 V | 125 C | bcs | 1.08 V |
+| slow_hot_bcs | ss | 2.25 V | 125 C | bcs | 1.08 V |
+| slow_cold_bcs | ss | 2.25 V | -40 C | bcs | 1.08 V |
+| fast_cold_wcs | ff | 2.75 V | -40 C | wcs | 1.32 V |
+| fast_cold at 125 C | ff | 2.75 V | 125 C | bcs | 1.32 V |
+
+## Results
+
+The figures come from `make crossings` on 24 December 2026, run in a clean export
+of commit 31b0aad. The core is its merged extraction and the other blocks are
+schematics, as in sign-off. Every command below also takes `-j 2` and an
+`--out` folder under `build/crossings`. Every sign-off row held at every case,
+and the loop benches judge no row.
 
 | Command | Figures |
 |---|---|
-| `signoff sim signoff/kusxo.toml startup_a startup_b --corner fast_cold --at temp=125` (ff, 2.75 V, 125 C) | settle_us 4.25 (A) and 4.29 (B); vce_max_v 0.41 at the standby point and 0.99 (A), 1.03 (B) through enable; lv_max_v 1.22 |
-| `signoff sim signoff/kusxo.toml margin_a margin_b startup_a startup_b --corner fast_cold --at temp=125 --at vdd=2.25` (ff, 2.25 V, 125 C) | margin_a 5.38, r_fund_ohm 494, margin_b 2.42; settle_us 4.25 and 4.29; vce_max_v 0.94 and 1.00; lv_max_v 1.22 |
-| `signoff sim signoff/kusxo.toml buffer_a buffer_b --corner fast_cold --at temp=125 --at vdd=2.25` (20 samples) | duty_pct 49.4 to 51.0 (A), 51.9 to 53.1 (B) |
+| `signoff sim benches/crossings.toml margin_a margin_b startup_a startup_b buffer_a buffer_b loop_step loop_closed steady_a steady_b --corner fast_hot_low` | margin_a 5.39, r_fund_ohm 494, margin_b 2.42. settle_us 4.25 (A) and 4.29 (B). Start-up vce_max_v 0.40 at the standby point, 0.92 (A) and 0.90 (B) through enable, lv_max_v 1.00. duty_pct 49.1 to 51.0 (A) and 49.9 to 51.7 (B), 20 samples. freq_error_ppm 637 (A) and 718 (B). swing_v 0.662 to 0.666 (A) and 0.670 to 0.671 (B). Oscillating vce_max_v 1.15 (A) and 1.29 (B), lv_max_v 1.00. idd_ma 4.34 (A) and 4.35 (B). loop_step throttle 2.30, 40.0 and 100 uA at 100, 200 and 300 mV. loop_closed throttle 16.8 and 19.6 uA, settling 0.52 and 0.40 us |
+| `signoff sim benches/crossings.toml loop_step loop_closed --corner fast_hot_low --at range_b=1` | loop_step throttle 2.35, 41.5 and 100 uA. loop_closed throttle 11.5 and 16.9 uA, settling 0.99 and 0.55 us |
+| `signoff sim benches/crossings.toml margin_a margin_b startup_a startup_b buffer_a buffer_b loop_step loop_closed steady_a steady_b --corner slow_hot_bcs` | margin_a 5.42, r_fund_ohm 495, margin_b 2.40. settle_us 4.10 (A) and 4.12 (B). Start-up vce_max_v 0.34 at the standby point, 0.91 (A) and 0.89 (B) through enable, lv_max_v 1.00. duty_pct 49.1 to 51.0 (A) and 49.9 to 51.7 (B). freq_error_ppm 84 (A) and -52 (B). swing_v 0.633 to 0.638 (A) and 0.641 to 0.644 (B). Oscillating vce_max_v 1.13 (A) and 1.25 (B), lv_max_v 1.01. idd_ma 4.29 (A) and 4.90 (B). loop_step throttle 2.49, 40.3 and 100 uA. loop_closed throttle 16.9 and 19.7 uA, settling 0.53 and 0.41 us |
+| `signoff sim benches/crossings.toml loop_step loop_closed --corner slow_hot_bcs --at range_b=1` | loop_step throttle 2.55, 41.7 and 100 uA. loop_closed throttle 11.8 and 17.1 uA, settling 0.98 and 0.58 us |
+| `signoff sim benches/crossings.toml margin_a margin_b startup_a startup_b buffer_a buffer_b loop_step loop_closed steady_a steady_b --corner slow_cold_bcs` | margin_a 4.56, r_fund_ohm 442, margin_b 2.48. settle_us 4.38 (A and B). Start-up vce_max_v 0.00 at the standby point, 1.17 (A) and 1.14 (B) through enable, lv_max_v 1.00. duty_pct 49.5 to 50.5 (A) and 50.3 to 51.3 (B). freq_error_ppm -240 (A) and -183 (B). swing_v 0.603 to 0.606 (A) and 0.606 to 0.613 (B). Oscillating vce_max_v 1.32 (A) and 1.29 (B), lv_max_v 1.00. idd_ma 4.32 (A) and 5.45 (B). loop_step throttle 0.85, 83.0 and 100 uA. loop_closed throttle 22.9 and 24.4 uA, settling 0.58 and 0.46 us |
+| `signoff sim benches/crossings.toml loop_step loop_closed --corner slow_cold_bcs --at range_b=1` | loop_step throttle 0.90, 86.2 and 100 uA. loop_closed throttle 23.4 and 28.0 uA, settling 0.65 and 0.56 us |
+| `signoff sim benches/crossings.toml margin_a margin_b startup_a startup_b buffer_a buffer_b loop_step loop_closed steady_a steady_b --corner fast_cold_wcs` | margin_a 5.83, r_fund_ohm 465, margin_b 2.67. settle_us 5.54 (A and B). Start-up vce_max_v 0.58 at the standby point, 1.29 (A) and 1.24 (B) through enable, lv_max_v 1.225. duty_pct 49.5 to 50.5 (A) and 50.1 to 51.0 (B). freq_error_ppm 628 (A) and -153 (B). swing_v 0.841 to 0.843 (A) and 0.844 to 0.852 (B). Oscillating vce_max_v 1.47 (A and B), lv_max_v 1.23. idd_ma 4.92 (A) and 6.27 (B). loop_step throttle 0.00, 36.3 and 100 uA. loop_closed throttle 18.5 and 20.4 uA, settling 0.55 and 0.41 us |
+| `signoff sim benches/crossings.toml loop_step loop_closed --corner fast_cold_wcs --at range_b=1` | loop_step throttle 0.00, 37.6 and 100 uA. loop_closed throttle 11.2 and 16.7 uA, settling 1.42 and 0.79 us |
+| `signoff sim benches/crossings.toml startup_a startup_b --corner fast_cold --at temp=125` | settle_us 4.25 (A) and 4.29 (B). vce_max_v 0.41 at the standby point, 0.95 (A) and 0.94 (B) through enable. lv_max_v 1.22 |
 
-The first row is the standby check for a long EN-low period: the standby
-operating point at full supply, fast and hot, keeps every npn13G2 at or under
-0.41 V.
+The loop_closed figures are the throttle current and its settling time after the
+drive steps on at 1 us and after it grows by 40% at 3 us.
 
-Not run yet: passives against transistors (resistor and capacitor corners
-opposite to the MOS corner), and the loop and steady benches at these crossings.
+The last row is the standby check for a long EN-low period. The standby point at
+full supply, fast and hot, keeps every npn13G2 at or under 0.41 V.
+
+## Where the margins are thin
+
+The output swing follows the resistor corner more than the MOS corner. With the
+best-case resistors at slow_cold_bcs, range A swings 0.603 V, just over the
+0.6 V floor, and with the worst-case ones at fast_cold_wcs, range B swings
+0.852 V against the 0.9 V ceiling. At fast_cold and slow_cold, run from the same
+export, the swing stays between 0.695 and 0.748 V.
+
+The same wcs resistors raise the oscillating VCE at fast_cold_wcs to 1.47 V in
+both ranges, against 1.35 V at fast_cold, which leaves 26 mV to the 1.5 V limit.
+The swing rows and the steady VCE rows are judged on one nominal run, so a
+mismatch draw can cross either bar at these cases.
+
+The transient frequency error is highest at fast_hot_low, 718 ppm in range B
+against the 1000 ppm bar.

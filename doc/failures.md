@@ -49,6 +49,15 @@ in antiphase, so its drop holds through the edges (1.448 V worst).
 whatever its Nx, so Nx = 4 did not reduce the duty spread (46.5 to 48.0% over 20
 samples at tt). Fix: four Nx = 1 instances per side (47.0 to 47.9%).
 
+**Preamplifier VCE at disable.** With the SAW ringing, EN falling lifted pre_n
+above pre_tail by 1.514 V at fast_cold (steady_b with EN falling at 1 us, dev
+run). Cause: the tails lost their current within about 5 ns, while the input
+level, held by its 16 kOhm and capacitor, took about 50 ns to follow. The pair's
+collectors rose to VDD with its emitters still low. Fix: the buffer's PMOS
+mirror gates follow IBIAS through 100 kOhm and 2 pF, so every buffer current
+fades together. The same run then read 1.341 V after the fall and 1.352 V over
+the whole run. steady_a and steady_b now end with EN falling.
+
 ## Amplitude loop
 
 **Detector saturating at the crest.** The detector follower charges its hold
@@ -79,3 +88,12 @@ core current follows the throttle through the bias RC of about 1.5 us. Fix: the
 steady benches preset the motional current at the balance that balance_a and
 balance_b find, and XO, XI, the hold node and the OTA output at their settled
 means. vce_steady_a at fast_cold then read 1.353 V.
+
+**Extracted core too slow for CI.** With Magic's netlist, where every 5 um
+switch finger is its own device (360 sg13_lv_nmos in place of 8), steady_b at
+slow_cold took 658 s of ngspice time against 111 s on the schematic. Fix: make
+layout merges parallel fingers into one multi-finger device (kusxo/merge.py)
+for the whole-macro benches. The same run then took 165 s, and its swing, VCE
+and sg13_lv figures moved by less than 0.1% (0.7392 V, 1.397 V, 1.006 V);
+margin_b at slow_hot read 2.278 against 2.270 from Magic's netlist (dev runs).
+The core's own configuration still simulates Magic's netlist.
