@@ -2,11 +2,11 @@ buffer_b: kusxo_buffer alone, fed with XO and XI of range B
 
 * Pin waveforms, amplitudes in V and phases in degrees against the XO fundamental,
 * fitted by kusxo.measure harmonics over 0.8 to 1 us of steady_b at slow_hot, the corner
-* with the smallest XO swing (0.359 V pp against 0.428 to 0.462 V at the others; schematic
-* runs of the EN-fall steady decks). The smallest slope gives the largest offset-driven duty error.
+* with the smallest XO swing (0.446 V pp against 0.504 to 0.516 V at the others; steady_b
+* runs on the extracted core). The smallest slope gives the largest offset-driven duty error.
 .param freq=305.28e6 rsource=52
-.param xo_dc=0.711 xo_h1=0.176 xo_h2=0.0194 xo_p2=66.1 xo_h3=0.0054 xo_p3=-164.6
-.param xi_dc=0.623 xi_h1=0.145 xi_p1=-151.3 xi_h2=0.0059 xi_p2=66.6 xi_h3=0.0017 xi_p3=-164.1
+.param xo_dc=0.799 xo_h1=0.219 xo_h2=0.0304 xo_p2=81.1 xo_h3=0.0083 xo_p3=-141.4
+.param xi_dc=0.632 xi_h1=0.172 xi_p1=-144.7 xi_h2=0.0083 xi_p2=81.8 xi_h3=0.0023 xi_p3=-140.7
 
 * 30 ns lets the input coupling settle (time constant about 13 ns)
 .param tsettle=30n tstop={tsettle + 10/freq} tstep={1/(100*freq)}

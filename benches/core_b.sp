@@ -1,9 +1,9 @@
 core_b: start-up margin of range B on the core alone, biased through a PMOS mirror
 
 * A cascoded hv PMOS mirror with the sizes of kusxo_bias feeds XO. Its input
-* takes 92 uA rather than the macro's 90 uA, which puts the collector current at
-* range B's 2.25 mA at tt (the macro's pilot leg is left out).
-.param ca=2 cb=2
+* takes 152 uA rather than the macro's 150 uA, which puts the collector current at
+* range B's 3.7 mA at tt (the macro's pilot leg is left out).
+.param ca=5 cb=6
 .include $ROOT/benches/board.inc
 Vsup VS 0 {vdd}
 Rsup VS VDD 0.5
@@ -33,7 +33,7 @@ Rcb2 dcb2 CB2 1k
 Rcb3 dcb3 CB3 1k
 
 * reference currents, each with 1 MOhm of source resistance
-Iin nin 0 92u
+Iin nin 0 152u
 Rin VDD nin 1meg
 Icas ncas 0 20u
 Rcas VDD ncas 1meg

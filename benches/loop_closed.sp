@@ -1,9 +1,9 @@
 kusxo_loop closed around a core stand-in driven by a current sinusoid
 
-* range_b=1 selects the SAW range (304 MHz, 100 uA mirror input)
+* range_b=1 selects the SAW range (304 MHz, 150 uA mirror input)
 .param range_b=0
 .param freq={range_b ? 304e6 : 100e6}
-.param sink={range_b ? 100u : 48u}
+.param sink={range_b ? 150u : 48u}
 .param excite={range_b ? 1.5m : 0.5m}
 .param tstep={1/(100*freq)}
 

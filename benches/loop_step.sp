@@ -3,7 +3,7 @@ kusxo_loop alone, XO amplitude stepped 0, 0.1, 0.2 and 0.3 V peak
 * range_b=1 selects the SAW frequency
 .param range_b=0
 .param freq={range_b ? 304e6 : 100e6}
-.param ibias=20u sink=100u
+.param ibias=20u sink={range_b ? 150u : 100u}
 .param tstep={1/(100*freq)}
 
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 margin_b: start-up margin of range B, SAW motional arm removed
 
-.param range=1 ca=2 cb=2
+.param range=1 ca=5 cb=6
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc

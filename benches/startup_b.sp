@@ -1,6 +1,6 @@
 startup_b: range B power-up with EN low, then enable, SAW reduced to its static capacitance
 
-.param range=1 ca=2 cb=2
+.param range=1 ca=5 cb=6
 .param ctl0=0 tctl=10u en0=0 ten=12u en_dc=0
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc

@@ -1,10 +1,10 @@
 steady_b: range B oscillating on the preset SAW, amplitude loop closed
 
-.param range=1 ca=2 cb=2
+.param range=1 ca=5 cb=6
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 * motional current preset at the balance found by balance_b (tt, dev run); pin levels and
 * loop nodes preset at their settled means in steady_b (tt, dev run without presets)
-.param i0=5.8m
+.param i0=7.32m
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/board.inc
@@ -14,7 +14,7 @@ steady_b: range B oscillating on the preset SAW, amplitude loop closed
 * EN falls while oscillating, so the shut-off counts in the stress figures
 .param toff=1u
 Vsup VS 0 {vdd}
-.ic v(xo)=0.777 v(xi)=0.729 v(xdut.xloop.hold)=0.369 v(xdut.xloop.out)=0.689
+.ic v(xo)=0.756 v(xi)=0.701 v(xdut.xloop.hold)=0.366 v(xdut.xloop.out)=0.728
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 200 points a cycle at 305.3 MHz, about 300 cycles

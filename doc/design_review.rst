@@ -175,7 +175,12 @@ README names.
      - Range B's margin had no room for the drawing: 2.28 at slow_hot on the
        schematic, and layout only adds capacitance.
      - high
-     - MARGIN_FIX
+     - Range B starts at 3.75 mA (range-B leg 50 um) with codes CA 5 and CB 6.
+       margin_b on the extracted core in the macro reads 2.543 at slow_hot
+       against 2.278 before, and core_b 2.579 at its worst corner (dev). The
+       frequency at tt moves from -131 to -173 ppm and idd_b from 5.67 to
+       6.43 mA, every other row held, and the loop's throttle needed no change
+       (Design failures, Core and bias).
      - margin_b, core_margin_b
    * - R6
      - EN falling while the SAW rang lifted pre_n above pre_tail by 1.517 V at

@@ -22,6 +22,16 @@ any sg13_lv pair, with settle_us of 5.3.
 -40 C the npn's gm passes the margin's plateau. Fix: 2.25 mA and codes 2 and 2,
 which gave 2.58 at tt, 2.43 at fast_cold and 2.32 at slow_hot.
 
+**Range B margin on the drawn core.** With 2.25 mA and codes CA 2 and CB 2,
+margin_b read 2.278 at slow_hot on the extracted core, short of the 2.5 that
+leaves room for layout and top wiring. Cause: with near 10 pF a side, the
+worst corner sat on the margin's plateau, which only more gm lifts. Fix: the
+range-B leg at 50 um (3.75 mA at start-up) and codes CA 5 and CB 6, which gave
+2.543 at slow_hot and 2.535 at fast_cold. 45 um with codes 5 and 5 gave 2.512
+and 55 um with codes 6 and 7 gave 2.555 (dev runs, extracted core). The
+throttle reaches 150 uA at 0.3 V peak and the balances need at most 90 uA, so
+it kept its size.
+
 **Range A margin at fast_cold.** Codes CA 5, CB 13 gave 3.62 at fast_cold. Larger
 loads hold the margin better when the cap_cmim corner shrinks them. Fix: codes 9
 and 15, which gave 5.69 at tt, 4.41 at fast_cold and 5.84 at slow_hot.
