@@ -2,9 +2,9 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 
 .param range=0 ca=9 cb=15
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
-* motional current preset at the balance found by balance_a (tt, dev run); pin levels and
-* loop nodes preset at their settled means in steady_a (tt, dev run without presets)
-.param i0=1.76m
+* motional current preset at the balance found by balance_a (tt, nominal, extracted core,
+* dev run); pin levels and loop nodes preset at balance_a's tt column
+.param i0=2.12m
 .include $ROOT/cells/kusxo.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/board.inc
@@ -16,7 +16,7 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 * EN falls while oscillating, so the shut-off counts in the stress figures
 .param toff=2u
 Vsup VS 0 {vdd}
-.ic v(xo)=0.650 v(xi)=0.631 v(xdut.xloop.hold)=0.316 v(xdut.xloop.out)=0.617
+.ic v(xo)=0.678 v(xi)=0.669 v(xdut.xloop.hold)=0.347 v(xdut.xloop.out)=0.679
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 200 points a cycle at 100.3 MHz, about 200 cycles

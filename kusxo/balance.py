@@ -1,10 +1,10 @@
 """Closed-loop balance: the amplitude at which the circuit's resistance equals -R1.
 
 The balance benches drive the resonator port with a sinusoidal current held at a
-few amplitudes in turn. At each level we take the settled second half, compute
-the resistance that the port presents (mean power over mean square current) and
-interpolate the amplitude where it crosses -R1. Figures at the balance are
-interpolated between the two levels that bracket it.
+few amplitudes in turn. At each level we take the settled end (by default its
+second half), compute the resistance that the port presents (mean power over mean
+square current) and interpolate the amplitude where it crosses -R1. Figures at the
+balance are interpolated between the two levels that bracket it.
 """
 
 import argparse
@@ -49,6 +49,8 @@ def parse(argv):
     parser.add_argument("--current", required=True, help="port current into the + side")
     parser.add_argument("--current-scale", type=float, default=1.0)
     parser.add_argument("--levels", required=True, help="level boundaries in s, comma separated")
+    parser.add_argument("--window", type=float,
+                        help="measured end of each level in s (default: its second half)")
     parser.add_argument("--r1", type=float, required=True, help="motional resistance in ohm")
     parser.add_argument("--pairs", help="npn pairs for the largest VCE at the balance")
     parser.add_argument("--mean", action="append", default=[], metavar="NAME=VEC*SCALE",
@@ -61,6 +63,8 @@ def figures(args):
     bounds = [float(b) for b in args.levels.split(",")]
     if len(bounds) < 3 or any(b >= a for b, a in zip(bounds, bounds[1:])):
         raise MeasureError("--levels needs at least three increasing times")
+    if args.window is not None and not 0 < args.window <= min(b - a for a, b in zip(bounds, bounds[1:])):
+        raise MeasureError(f"--window {args.window:g} s does not fit inside every level")
 
     pairs = measure.read_pairs(args.pairs) if args.pairs else []
     means = []
@@ -71,7 +75,8 @@ def figures(args):
 
     rows = []
     for start, stop in zip(bounds[:-1], bounds[1:]):
-        span = measure.window(plot.scale, (start + stop) / 2, stop)
+        begin = (start + stop) / 2 if args.window is None else stop - args.window
+        span = measure.window(plot.scale, begin, stop)
         t = plot.scale[span]
         voltage = plot[args.plus][span] - plot[args.minus][span]
         current = args.current_scale * plot[args.current][span]

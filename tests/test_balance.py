@@ -54,6 +54,20 @@ def test_balance_with_falling_levels(cli, raw):
     assert dict(printed)["balance_ma"] == pytest.approx(2.5, rel=2e-3)
 
 
+def test_window_skips_the_settling(cli, raw):
+    code, printed, error = run(cli, raw, "--window", "0.25e-6", plus="v(ps)")
+    assert code == 0, error
+    assert dict(printed)["balance_ma"] == pytest.approx(2.5, rel=2e-3)
+    code, printed, error = run(cli, raw, plus="v(ps)")
+    assert code != 0 and printed == [] and "bracket" in error
+
+
+def test_window_must_fit_every_level(cli, raw):
+    for window in ("1.5e-6", "0", "-1e-7"):
+        code, printed, error = run(cli, raw, "--window", window)
+        assert code != 0 and printed == [] and "window" in error
+
+
 def test_no_balance_fails(cli, raw):
     code, printed, error = run(cli, raw, r1="50")
     assert code != 0 and printed == [] and "bracket" in error

@@ -44,7 +44,7 @@ it once the swing at XO reaches its target, which keeps every npn13G2 under its
 | OUTP, OUTN | output | high about VDD - 0.85 V, 0.69 to 0.78 V swing | differential clock |
 
 The control pins come from 1.2 V logic (1.08 to 1.32 V) and are static while EN
-is high. The benches use codes CA 9 and CB 15 in range A and CA 2 and CB 2 in
+is high. The benches use codes CA 9 and CB 15 in range A and CA 5 and CB 6 in
 range B, chosen for the worst corner's margin.
 
 ## Results
@@ -83,23 +83,28 @@ level 0.92 V (steady_a, steady_b).
 ## How it is built and checked
 
 The circuits are hand-written SPICE subcircuits, one block a file, in `cells/`.
-The top cell `kusxo` connects the blocks and carries estimated wire loads until
-the top is drawn. Benches are plain ngspice decks in `benches/`. Every figure is
+The top cell `kusxo` connects the blocks and carries estimated wire loads for
+the routing that is not drawn yet. The core `kusxo_core` with both banks is
+drawn by `layout/kusxo_core.py` from the kit's PCells, and every whole-macro
+bench simulates its Magic extraction, with parallel switch fingers merged into
+multi-finger devices by `kusxo/merge.py` (four times faster, figures within
+0.1%). The other blocks are simulated from their schematics. Benches are plain ngspice decks in `benches/`. Every figure is
 computed from the waveforms by our Python in `kusxo/` (impedance extractor,
 waveform measures, balance), which has its own tests.
 
 | Folder | Contents |
 |---|---|
 | cells/ | kusxo_core, kusxo_bank, kusxo_bias, kusxo_loop, kusxo_buffer, and the top kusxo |
+| layout/ | the gdstk script that draws kusxo_core into build/layout (doc/kusxo_core_layout.png) |
 | benches/ | sign-off decks, shared includes (macro, board, trap, resonators), generated probe lists, loop block benches |
 | kusxo/ | gm/ID tables, junction geometry, probe lists, measures, impedance extractor, balance, bench times |
-| signoff/ | kusxo.toml, the locked limit copies, pending |
-| tests/ | pytest; tests/cases holds inputs written here |
+| signoff/ | kusxo.toml (whole macro), kusxo_core.toml (the drawn core alone), the locked limit copies, pending |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
 | doc/ | design review table, failure notes, crossing runs |
 
 The project needs these tools, which the machine provides: the sign-off command
-`signoff`, ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
-with the packages in `requirements.txt`. `signoff` is the project's sign-off, and
+`signoff`, ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with
+its Python module, and Python 3 with the packages in `requirements.txt`. `signoff` is the project's sign-off, and
 only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
@@ -109,6 +114,10 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 | `make check` | the test command: gm/ID tables, probe-list check, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
 | `make gmid` | gm/ID and bipolar tables for every corner in `build/gmid` |
 | `make probes` | rewrites the device probe lists after a netlist change |
+| `make layout` | draws the core, extracts it with `signoff extract` and merges its parallel fingers |
+| `make rules` | LU.b tie distance and wide-metal spacing of the core's GDS (kusxo/rules.py) |
+| `make klvs` | the kit's KLayout LVS on the core's GDS against the cells rewritten by kusxo/cdl.py |
+| `make crossings` | the crossing runs of doc/crossings.md, outside CI |
 | `make blocks` | runs the amplitude loop's block benches at tt (benches/blocks.toml) |
 
 `.ci/run` installs what it uses and calls `make check`.
