@@ -142,7 +142,16 @@ README names.
        not bracket its balance, and both balance benches stopped with
        "Timestep too small" at fast_cold.
      - high
-     - BALANCE_FIX
+     - The balance benches hold two levels around a balance preset for each
+       corner, with the pins and loop nodes started at their settled means,
+       a cosine drive stepped on a crest, and a finer step at fast_cold
+       (100 points a cycle in range A, 70 in range B), which ends the
+       "Timestep too small" stops. Range A holds each level 3 us, because
+       its loop rings with a period of about 2 us after a step (barely
+       damped at fast_cold, a case for the envelope model's phase margin).
+       Against 5 us and 3 us holds and against reltol 1e-4 at half the step,
+       balance and VCE moved by less than 1% (dev). The settled balance of
+       range A at tt is 2.12 mA, not 1.76 mA, and steady_a now starts there.
      - vce_balance_a, vce_balance_b at every corner; vce_loop_a/b with
        mismatch
    * - R2
@@ -159,17 +168,24 @@ README names.
        XO swings 0.30 to 0.46 V peak to peak over the corners.
      - medium
      - buffer_a and buffer_b now replay the corner with the smallest XO
-       swing: steady_a at slow_cold (0.300 V) and steady_b at slow_hot
-       (0.359 V), harmonics fitted by kusxo.measure from the schematic steady
-       runs with EN falling (dev). Their duty over 10 samples a corner stayed
-       within 49.2 to 51.1% (dev).
+       swing. buffer_a takes steady_a at slow_cold (0.300 V, schematic run
+       with EN falling, dev). In the CI run of 777ed13, with the core
+       extracted and steady_a preset at its settled balance, range A's
+       smallest XO swing is 0.355 V (slow_hot), so buffer_a drives below
+       every corner. buffer_b takes steady_b at slow_hot on the extracted
+       core (0.446 V against 0.504 to 0.516 V, dev). duty_a and duty_b read
+       49.2 to 50.9% and 50.3 to 51.8% over 20 samples a corner in that run.
      - duty_a, duty_b at every corner with 20 samples
    * - R4
      - The CI run took 89 CPU minutes on another machine, 48 of them in
        balance_b, and the balance rows at every corner and the extracted core
        add to that.
      - high
-     - CI_FIX
+     - The balance benches start each corner near its own balance and hold
+       two levels (Review of the first landing, R1), and the whole-macro
+       benches simulate the core's extraction with its switch fingers merged
+       (Design failures, Whole circuit). The CI run of 777ed13 took 70.1 CPU
+       minutes in all, 40 of them in the balance benches.
      - the CI log's CPU minutes (README, CI time)
    * - R5
      - Range B's margin had no room for the drawing: 2.28 at slow_hot on the

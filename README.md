@@ -35,8 +35,8 @@ it once the swing at XO reaches its target, which keeps every npn13G2 under its
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 2.25 to 2.75 V | the only supply |
-| XI | analog | mean 0.63 V (A) and 0.73 V (B) at tt while oscillating | resonator, core base, CA bank |
-| XO | analog | mean 0.65 V (A) and 0.78 V (B) at tt while oscillating | resonator, core collector, CB bank, trap coil in range A |
+| XI | analog | mean 0.65 V (A) and 0.70 V (B) at tt while oscillating | resonator, core base, CA bank |
+| XO | analog | mean 0.66 V (A) and 0.76 V (B) at tt while oscillating | resonator, core collector, CB bank, trap coil in range A |
 | IREF | input | 20 uA into the pin | reference current |
 | EN | input | 1.2 V logic | high enables the macro |
 | RANGE | input | 1.2 V logic | low selects range A, high range B |
@@ -49,36 +49,59 @@ range B, chosen for the worst corner's margin.
 
 ## Results
 
-Every figure below comes from the schematic view (no layout is drawn yet) in the
-CI run of commit 186bc70 on a clean clone, `signoff run signoff/kusxo.toml`, whose
-verdict was SIGNOFF OPEN with every open item in `signoff/pending`. The worst
+Every figure below comes from the CI run of commit 777ed13 on a clean clone
+(`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
+SIGNOFF OPEN, with every open item in `signoff/pending`. In `signoff/kusxo.toml`
+the view is mixed: the core is simulated from its extracted layout, and the bias,
+loop and buffer from their schematics (signoff prints "met on the schematic" for
+such rows). `signoff/kusxo_core.toml` judges the core alone, extracted. The worst
 figure over the four corners is given, with the range over the corners in brackets.
 
 | Row | Figure | Specification | Worst (range) | Corner |
 |---|---|---|---|---|
-| margin_b | range B margin at 304 MHz | at least 2 | 2.28 (2.28 to 2.64) | slow_hot |
-| margin_a | range A margin at 100 MHz | at least 3 | 4.37 (4.37 to 5.90) | fast_cold |
-| fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 431 ohm (431 to 521) | fast_cold |
-| osc_a_tt, osc_a | range A frequency error | at most 1000 ppm | 438 ppm (-245 to 438) | tt |
-| osc_b_tt, osc_b | range B frequency error | at most 1000 ppm | -219 to 70 ppm (-131 at tt) | slow_hot |
-| swing_a | range A output swing, each side | 0.6 to 0.9 V | 0.695 to 0.776 V | fast_cold |
-| swing_b | range B output swing, each side | 0.6 to 0.9 V | 0.697 to 0.782 V | fast_cold |
-| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.5 to 50.9% | slow_hot |
-| duty_b | range B duty, 20 samples a corner | 45 to 55% | 51.3 to 52.8% | fast_cold |
-| vce_startup_a/b | npn VCE, power-up and enable | at most 1.5 V | 1.23 V (A), 1.37 V (B) | slow_cold |
-| vce_steady_a/b | npn VCE, oscillating | at most 1.5 V | 1.39 V (A), 1.40 V (B) | slow_cold |
+| core_margin_b | range B margin of the core alone, extracted | at least 2 | 2.58 (2.58 to 2.87) | fast_cold |
+| margin_b | range B margin at 304 MHz | at least 2 | 2.53 (2.53 to 2.85) | fast_cold |
+| margin_a | range A margin at 100 MHz | at least 3 | 4.39 (4.39 to 5.91) | fast_cold |
+| fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 432 ohm (432 to 521) | fast_cold |
+| osc_a_tt, osc_a | range A runs on the overtone (mode check) | within 1000 ppm | 962 ppm (-307 to 962) | slow_hot |
+| osc_b_tt, osc_b | range B runs on the SAW mode (mode check) | within 1000 ppm | -249 to 20 ppm | slow_cold |
+| swing_a | range A output swing, each side | 0.6 to 0.9 V | 0.695 to 0.773 V | fast_cold |
+| swing_b | range B output swing, each side | 0.6 to 0.9 V | 0.699 to 0.785 V | fast_cold |
+| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.2 to 50.9% | slow_hot |
+| duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.3 to 51.8% | fast_cold |
+| vce_startup_a/b | npn VCE, power-up and enable | at most 1.5 V | 1.23 V (A), 1.17 V (B) | slow_cold |
+| vce_steady_a/b | npn VCE, oscillating and at disable | at most 1.5 V | 1.39 V (A), 1.40 V (B) | slow_cold |
 | lv_startup_a/b | sg13_lv terminal pairs, power-up and enable | at most 1.32 V | 1.221 V | fast_cold |
-| lv_steady_a/b | sg13_lv terminal pairs, oscillating | at most 1.32 V | 1.223 V | fast_cold |
-| vce_loop_a/b | npn VCE at the closed-loop balance, 10 samples | at most 1.5 V | 1.31 V (A), 1.31 V (B) | tt |
-| idd_b | range B supply current, loop settled | at most 20 mA | 5.67 mA | tt |
+| lv_steady_a/b | sg13_lv terminal pairs, oscillating and at disable | at most 1.32 V | 1.224 V | fast_cold |
+| vce_loop_a/b | npn VCE at the closed-loop balance, 10 samples at tt | at most 1.5 V | 1.32 V (A), 1.33 V (B) | tt |
+| vce_balance_a/b | npn VCE at the closed-loop balance, nominal | at most 1.5 V | 1.38 V (A), 1.38 V (B) | slow_cold |
+| idd_b | range B supply current, loop settled | at most 20 mA | 6.43 mA | tt |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold |
+| tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 76.6 deg (76.6 to 95.3) | slow_hot |
 | loop_pm_a/b, agree_a/b, pushing_a | envelope model rows |  | not built (signoff/pending) |  |
 | jitter_a, pulling_temp_a | stretch rows, model |  | not built |  |
 
-In that run the amplitude loop balanced range A at a motional current of 1.75 mA
-and range B at 5.71 mA (tt, mismatch sample 1), with the throttle removing 30 uA
-and 44 uA of the mirror input. The high output level is 1.65 V at tt (VDD - 0.85 V) and the low
-level 0.92 V (steady_a, steady_b).
+The osc rows check that the oscillator runs on the wanted mode. A transient's
+zero crossings are no precision measure of frequency (steady_b at tt moved by
+314 ppm between 200 and 800 points a cycle), so they are not a frequency
+accuracy. Range A's 962 ppm at slow_hot sits within 4% of that bar, and the
+model will give pulling and pushing from the load capacitance.
+
+The drawn core passes signoff's DRC and LVS (Magic and netgen), and the kit's
+KLayout LVS (`make klvs`, which runs the kit's `run_lvs.py` on
+build/layout/kusxo_core.gds against the cells rewritten by kusxo/cdl.py) reported
+"Comparison mode: PASS (netlists match)" in the same run. `make rules` read
+lu_tie_um = 7.0 (LU.b, at most 20 um) and spacing_violations = 0. signoff cannot
+run these two as rows of its analog kind, because a command bench there must read
+the extracted netlist, so they stand in `signoff/pending` as tool items and
+`make rules` fails CI in their place. Both planted faults were caught: the bias
+diode sized ten times too wide (margin_b) and the bank VSS bars without their
+substrate tie (drc LU.b). The core measures 299.6 um by 185 um (55,426 um2).
+
+In the same run the amplitude loop balanced range A at a motional current of
+2.10 mA and range B at 7.06 mA (tt, nominal), with the throttle removing 44 uA
+and 69 uA of the mirror input. The high output level is 1.65 V at tt (VDD - 0.85
+V) and the low level 0.92 V (steady_a, steady_b).
 
 ## How it is built and checked
 
@@ -124,32 +147,35 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 585 s of wall time on 8 cores and 59.2 CPU minutes (58.4
-user, 0.8 system), against a budget of 90. The ngspice analysis time of each
-bench, as the CI log prints it:
+The same CI run took 660 s of wall time on 8 cores and 70.1 CPU minutes (69.1
+user, 1.0 system), against a budget of 120 on a 2-core machine. The ngspice
+analysis time of each bench, as the CI log prints it:
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| balance_a | 10 | 633 |
-| balance_b | 10 | 1600 |
-| buffer_a | 80 | 112 |
-| buffer_b | 80 | 139 |
-| margin_a, margin_b | 8 | 4 |
-| startup_a, startup_b | 8 | 67 |
-| steady_a | 4 | 322 |
-| steady_b | 4 | 451 |
+| balance_a | 14 | 1188 |
+| balance_b | 14 | 1246 |
+| buffer_a | 80 | 120 |
+| buffer_b | 80 | 163 |
+| margin_a, margin_b | 8 | 10 |
+| startup_a, startup_b | 8 | 88 |
+| steady_a | 4 | 394 |
+| steady_b | 4 | 647 |
+| tailloop | 4 | 2 |
+| core_b (kusxo_core.toml) | 4 | 2 |
 
-The balance benches take two thirds of the time. Their ngspice step is set by
-its truncation-error control (about 70 points a cycle in range B at reltol 1e-4)
-rather than by
-the 50 points a cycle asked for, so they run at
-reltol 1e-3, which moved the balance by 0.2% against 1e-4 in a dev run of balance_b.
+The balance benches hold two levels around each corner's preset balance, 3 us
+each in range A (its loop rings for about 2 us after a step) and 0.5 and 2 us in
+range B, at reltol 1e-3. Against longer holds and against reltol 1e-4 at half the
+step, their balance and VCE moved by less than 1% (dev runs). The whole-macro
+benches simulate the core's extraction with its switch fingers merged, which cut
+steady_b at slow_cold from 658 s to 165 s.
 
 ## Status
 
-The circuit is built in schematic and oscillates in both ranges at every corner.
-Not built yet: the envelope model and its benches, the drawn and extracted core
-with its own configuration and the margins rerun on it, the planted faults, the
-kit-rule script, the datasheet and some crossing runs. `signoff/pending` lists
-each of them. The startup benches solve their standby point (EN low at full
-supply) through ngspice's transient fallback, which signoff notes.
+The circuit oscillates in both ranges at every corner with the core drawn and
+extracted, and every transistor row of the specification is met there. Not built
+yet: the envelope model with its benches, rows and planted fault, and the
+datasheet. `signoff/pending` lists each of them, with the two rule-script rows
+that signoff cannot run. The startup and buffer benches solve their operating
+point through ngspice's transient fallback, which signoff notes.
