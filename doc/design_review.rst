@@ -219,3 +219,22 @@ README names.
        margin is 77 to 95 degrees over the corners (dev).
      - tail_loop_pm at every corner
 
+   * - R8
+     - Binary bank bits drawn as single capacitors of unequal shape could
+       miss their ratio, so the issue asks for bits built from the LSB unit
+       where the ratio needs it.
+     - low
+     - The kit's cap_cmim model has a sidewall term of 40 aF per metre of
+       perimeter beside its area term, so the ratio is set by area alone. The
+       bits are drawn as the schematic's 18 by 18, 18 by 36 and 36 by 36 um
+       plates, and LVS compares each one.
+     - lvs of signoff/kusxo_core.toml, make klvs
+   * - R9
+     - The specification asks for KLayout LVS and its own LU.b and wide-metal
+       checks, while signoff's lvs is Magic and netgen.
+     - medium
+     - make klvs runs the kit's KLayout LVS on the same GDS, and make rules
+       runs kusxo/rules.py, both in CI. The rule script's rows in
+       signoff/kusxo_core.toml cannot run there (an analog command bench
+       must read the extracted netlist) and are listed as tool items.
+     - make klvs, make rules, signoff/pending
