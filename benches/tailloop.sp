@@ -6,7 +6,8 @@ tailloop: loop gain of the buffer's tail-replica loop at the enabled DC point
 * two again. This is the probe of Tian et al., "Striving for small-signal
 * stability" (IEEE Circuits and Devices Magazine, 2001).
 
-* Pin levels and source resistance of buffer_a
+* Range A's pin levels at tt and buffer_a's source resistance; the inputs are AC
+* coupled, so the levels barely move the loop
 .param xo_dc=0.650 xi_dc=0.631 rsource=100
 
 Vdd vdd 0 {vdd}
