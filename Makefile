@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := margin_a margin_b startup_a startup_b steady_a steady_b buffer_a buffer_b balance_a balance_b
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup typical blocks crossings gmid probes probes-check layout rules klvs test signoff check clean
+.PHONY: all setup typical blocks crossings conditions gmid probes probes-check layout rules klvs test signoff check clean plots
 
 all: typical
 
@@ -24,6 +24,12 @@ typical: setup probes-check layout
 blocks: setup
 	signoff sim benches/blocks.toml loop_step loop_standby loop_closed loop_ota_ac --corner tt -j $(JOBS) --out build/blocks
 
+# Datasheet plots from one sign-off run, outside CI
+RUN ?= build/signoff/kusxo
+PLOTS_DIR ?= doc
+plots:
+	$(PYTHON) -m kusxo.plots $(RUN) --out $(PLOTS_DIR)/
+
 # Crossings of process, supply and passives beyond the sign-off corners, outside CI
 CROSSING_CORNERS := fast_hot_low slow_hot_bcs slow_cold_bcs fast_cold_wcs
 CROSSING_BENCHES := margin_a margin_b startup_a startup_b buffer_a buffer_b loop_step loop_closed steady_a steady_b
@@ -36,6 +42,32 @@ crossings: setup layout
 		signoff sim benches/crossings.toml loop_step loop_closed --corner $$corner --at range_b=1 -j 2 --out build/crossings/$${corner}_loop_b || status=1; \
 	done; \
 	signoff sim benches/crossings.toml startup_a startup_b --corner fast_cold --at temp=125 -j 2 --out build/crossings/fast_hot_high || status=1; \
+	exit $$status
+
+# Reference current, supply steps and bank codes (doc/conditions.md), outside CI
+CONDITION_CORNERS := tt,slow_hot,slow_cold,fast_cold
+CONDITION_CROSSINGS := fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs
+
+conditions: setup layout
+	@status=0; \
+	for iref in 16u 18u 20u 22u 24u; do \
+		signoff sim benches/conditions.toml margin_a margin_b startup_a startup_b --corner $(CONDITION_CORNERS),$(CONDITION_CROSSINGS) --at iref=$$iref -j 2 --out build/conditions/iref_short_$$iref || status=1; \
+	done; \
+	for iref in 18u 22u; do \
+		signoff sim benches/conditions.toml steady_a steady_b --corner $(CONDITION_CORNERS) --at iref=$$iref -j 2 --out build/conditions/iref_steady_$$iref || status=1; \
+		signoff sim benches/conditions.toml steady_a steady_b --corner $(CONDITION_CROSSINGS) --at iref=$$iref -j 2 --out build/conditions/iref_steady_crossing_$$iref || status=1; \
+	done; \
+	signoff sim benches/conditions.toml startup_a --corner tt --at iref=17.5u,17.9u,18.1u,18.5u -j 2 --out build/conditions/standby_probe || status=1; \
+	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner slow_cold --at trise=10n,30n,100n,300n,1u -j 2 --out build/conditions/step_slow_cold || status=1; \
+	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner fast_cold_wcs,fast_cold --at trise=100n,300n,1u -j 2 --out build/conditions/step_fast || status=1; \
+	for corner in tt slow_hot slow_cold_bcs fast_hot_low slow_hot_bcs; do \
+		signoff sim benches/conditions.toml supply_step_a supply_step_b --corner $$corner --at trise=300n -j 2 --out build/conditions/step_$$corner || status=1; \
+	done; \
+	signoff sim benches/conditions.toml supply_step_a --corner slow_cold --at trise=10n,100n --at tstep=50p -j 2 --out build/conditions/step_fine_a || status=1; \
+	signoff sim benches/conditions.toml supply_step_b --corner fast_cold_wcs --at trise=100n,300n --at tstep=16.4p -j 2 --out build/conditions/step_fine_b || status=1; \
+	signoff sim benches/conditions.toml margin_a margin_b --corner $(CONDITION_CORNERS) --at ca=0,5,10,15 --at cb=0,5,10,15 -j 2 --out build/conditions/codes || status=1; \
+	signoff sim benches/conditions.toml margin_a --corner $(CONDITION_CORNERS) --at ca=9 --at cb=15 -j 2 --out build/conditions/codes_own_a || status=1; \
+	signoff sim benches/conditions.toml margin_b --corner $(CONDITION_CORNERS) --at ca=5 --at cb=6 -j 2 --out build/conditions/codes_own_b || status=1; \
 	exit $$status
 
 gmid:

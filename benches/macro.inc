@@ -37,7 +37,8 @@ Rcb3 dcb3 CB3 1k
 .param bit2b={floor(cb/4)-2*floor(cb/8)} bit3b={floor(cb/8)-2*floor(cb/16)}
 
 * reference current, 20 uA from a PMOS mirror with its own compliance
-Iref_set ref_gate 0 20u
+.param iref=20u
+Iref_set ref_gate 0 {iref}
 XMREF1 ref_gate ref_gate VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMREF2 IREF ref_gate VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 

@@ -238,3 +238,34 @@ README names.
        signoff/kusxo_core.toml cannot run there (an analog command bench
        must read the extracted netlist) and are listed as tool items.
      - make klvs, make rules, signoff/pending
+   * - R10
+     - The reference current had no stated range. At 40 uA the buffer's npn
+       VCE reached 1.58 V at tt, and at 10 uA margin_b fell to 1.55 at
+       slow_hot.
+     - high
+     - Open. At the sign-off corners every row holds from 18 to 22 uA, and
+       the start-up rows and margins hold from 16 to 24 uA. At the crossing
+       corners the output swing follows IREF and the resistor corner, so
+       18 uA gives 0.546 V at slow_cold_bcs and 22 uA gives 0.929 V and an
+       output-pair VCE of 1.533 V at fast_cold_wcs (dev, doc/conditions.md).
+       The buffer's swing must stop following IREF before the README can
+       state plus or minus 10%.
+     - make conditions (iref_short, iref_steady at 16 to 24 uA)
+   * - R11
+     - A 10 ns supply step from 2.25 to 2.75 V at slow_cold lifted pre_n to
+       pre_tail to 1.62 V.
+     - high
+     - The step benches reproduce it (1.66 V at 10 ns). A slew of
+       1.67 V/us (0.5 V in 300 ns) keeps every device within its limit at
+       all eight corners, with 1.467 V at fast_cold_wcs, and 5 V/us reaches
+       1.511 V there (dev). The README states the slew limit.
+     - supply_step_a, supply_step_b in make conditions
+   * - R12
+     - Extreme bank codes move the margin, and nothing told a user which
+       codes start.
+     - low
+     - No change to the circuit. Range A needs CB at 10 and CA at 5 or more,
+       or CB at 15, for a margin of 3 at fast_cold, and range B's margin is
+       lowest at codes 0 and 0 (1.88 at fast_cold). The datasheet gives the
+       table of doc/conditions.md.
+     - margin_a, margin_b with --at ca, cb in make conditions

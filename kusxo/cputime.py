@@ -8,18 +8,31 @@ import sys
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
+# Logs of the scripts that signoff runs around the decks
+SCRIPT_LOGS = {"command.log", "post.log"}
+
+
 def bench_times(spec):
-    """Runs and summed analysis seconds for each bench folder under spec."""
+    """Runs and summed analysis seconds for each bench folder under spec.
+
+    A run folder holds one ngspice log for a deck bench (run.log) and several
+    for a command bench (one a deck, subfolders included). Every one of them
+    must carry its analysis time.
+    """
     rows = {}
     for bench in sorted(p for p in pathlib.Path(spec).iterdir() if p.is_dir()):
-        logs = sorted(bench.glob("*/run.log"))
+        runs = sorted(p for p in bench.iterdir() if p.is_dir())
         seconds = []
-        for log in logs:
-            found = PATTERN.findall(log.read_text(errors="replace"))
-            if not found:
-                raise ValueError(f"{log}: no analysis time (the deck must end with rusage time)")
-            seconds.append(sum(float(value) for value in found))
-        rows[bench.name] = (len(logs), sum(seconds))
+        for run in runs:
+            logs = sorted(log for log in run.rglob("*.log") if log.name not in SCRIPT_LOGS)
+            if not logs:
+                raise ValueError(f"{run}: no ngspice log")
+            for log in logs:
+                found = PATTERN.findall(log.read_text(errors="replace"))
+                if not found:
+                    raise ValueError(f"{log}: no analysis time (the deck must end with rusage time)")
+                seconds.append(sum(float(value) for value in found))
+        rows[bench.name] = (len(runs), sum(seconds))
     if not rows:
         raise ValueError(f"{spec}: no bench folders")
     return rows

@@ -43,6 +43,18 @@ def default_path():
 
 def read(path, plot=None):
     """The last plot of the file, or the last one whose Plotname is plot."""
+    plots = read_all(path)
+    if plot is None:
+        return plots[-1]
+    named = [p for p in plots if p.name.lower() == plot.lower()]
+    if not named:
+        have = ", ".join(repr(p.name) for p in plots)
+        raise RawFileError(f"{path}: no plot {plot!r} (it has {have})")
+    return named[-1]
+
+
+def read_all(path):
+    """Every plot of the file, in the order written."""
     path = pathlib.Path(path)
     try:
         data = path.read_bytes()
@@ -56,14 +68,7 @@ def read(path, plot=None):
     while data[position:].strip():
         found, position = read_plot(path, data, position)
         plots.append(found)
-
-    if plot is None:
-        return plots[-1]
-    named = [p for p in plots if p.name.lower() == plot.lower()]
-    if not named:
-        have = ", ".join(repr(p.name) for p in plots)
-        raise RawFileError(f"{path}: no plot {plot!r} (it has {have})")
-    return named[-1]
+    return plots
 
 
 def read_plot(path, data, position):

@@ -1,0 +1,83 @@
+model_small: amplitude loop cut at THR and at the OTA's detector input, DC and AC at the balance
+
+* The model writes setting.inc with the balance's throttle current and hold level.
+.param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
+.param ac_gate=0 ac_hold=0 ac_throttle=0 ac_port=0
+.include setting.inc
+.include open.spice
+.include $ROOT/benches/macro.inc
+Vsup VS 0 {vdd}
+
+* loop cuts
+* The OTA's detector-side gate is driven at the hold level of the balance, and the
+* bias block takes the balance's throttle current, so the operating point is the
+* oscillating one apart from the swing itself.
+Ithrottle 0 xdut.thr DC {throttle} AC {ac_throttle}
+Ecopy copy 0 xdut.thr 0 1
+Vloop copy xdut.thr_loop 0
+
+* core current probe
+Vcore xdut.icore_out XO 0
+Vgate xdut.xloop.hold_gate 0 DC {hold} AC {ac_gate}
+
+* probes: current into the hold node, current across the resonator port
+Ihold 0 xdut.xloop.hold DC 0 AC {ac_hold}
+Iport XO XI DC 0 AC {ac_port}
+
+.csparam flow={0.999*fm}
+.csparam fhigh={1.001*fm}
+.control
+set filetype=binary
+
+* throttle current against the hold level
+* Five operating points, because a DC sweep here falls back to gmin stepping at
+* every step and takes a minute.
+set appendwrite
+alterparam hold=$&hold_1
+reset
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alterparam hold=$&hold_2
+reset
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alterparam hold=$&hold_4
+reset
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alterparam hold=$&hold_5
+reset
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alterparam hold=$&hold_3
+reset
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+unset appendwrite
+
+* loop blocks, one source at a time
+alterparam ac_gate=1
+reset
+ac dec 20 10 100e6
+write gate.raw i(vloop)
+alterparam ac_gate=0
+alterparam ac_hold=1
+reset
+ac dec 20 10 100e6
+write hold.raw v(xdut.xloop.hold)
+alterparam ac_hold=0
+alterparam ac_throttle=1
+reset
+ac dec 20 10 100e6
+write mirror.raw i(vcore) v(xi)
+
+* small-signal start-up, throttle off
+alterparam ac_throttle=0
+alterparam ac_port=1
+alterparam throttle=0
+reset
+ac lin 3 $&flow $&fhigh
+write startup.raw v(xi) v(xo)
+rusage time
+.endc
+.end

@@ -45,7 +45,15 @@ it once the swing at XO reaches its target, which keeps every npn13G2 under its
 
 The control pins come from 1.2 V logic (1.08 to 1.32 V) and are static while EN
 is high. The benches use codes CA 9 and CB 15 in range A and CA 5 and CB 6 in
-range B, chosen for the worst corner's margin.
+range B, chosen for the worst corner's margin. The datasheet (doc/datasheet.md)
+gives the margin against the codes.
+
+IREF must stay within 18 to 22 uA, where every row holds at the sign-off
+corners. At the crossing corners the output swing follows IREF and leaves its
+0.6 to 0.9 V window at those two ends, which stands open in `signoff/pending`
+(doc/conditions.md). VDD may slew by at most 1.5 V/us: a 0.5 V step in 300 ns
+kept every device within its limit at all eight corners, and one in 100 ns took
+the buffer's output pair to 1.511 V at fast_cold_wcs (`make conditions`).
 
 ## Results
 
@@ -120,10 +128,10 @@ waveform measures, balance), which has its own tests.
 | cells/ | kusxo_core, kusxo_bank, kusxo_bias, kusxo_loop, kusxo_buffer, and the top kusxo |
 | layout/ | the gdstk script that draws kusxo_core into build/layout (doc/kusxo_core_layout.png) |
 | benches/ | sign-off decks, shared includes (macro, board, trap, resonators), generated probe lists, loop block benches |
-| kusxo/ | gm/ID tables, junction geometry, probe lists, measures, impedance extractor, balance, bench times |
+| kusxo/ | gm/ID tables, junction geometry, probe lists, measures, impedance extractor, balance, envelope model, jitter estimate, datasheet plots, bench times |
 | signoff/ | kusxo.toml (whole macro), kusxo_core.toml (the drawn core alone), the locked limit copies, pending |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | design review table, failure notes, crossing runs |
+| doc/ | datasheet and its plots, design review table, failure notes, crossing and operating-condition runs |
 
 The project needs these tools, which the machine provides: the sign-off command
 `signoff`, ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with
@@ -141,6 +149,8 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 | `make rules` | LU.b tie distance and wide-metal spacing of the core's GDS (kusxo/rules.py) |
 | `make klvs` | the kit's KLayout LVS on the core's GDS against the cells rewritten by kusxo/cdl.py |
 | `make crossings` | the crossing runs of doc/crossings.md, outside CI |
+| `make conditions` | the IREF, supply-slew and bank-code runs of doc/conditions.md, outside CI |
+| `make plots` | the datasheet's plots from a sign-off run (RUN, default build/signoff/kusxo) |
 | `make blocks` | runs the amplitude loop's block benches at tt (benches/blocks.toml) |
 
 `.ci/run` installs what it uses and calls `make check`.

@@ -107,3 +107,52 @@ for the whole-macro benches. The same run then took 165 s, and its swing, VCE
 and sg13_lv figures moved by less than 0.1% (0.7392 V, 1.397 V, 1.006 V);
 margin_b at slow_hot read 2.278 against 2.270 from Magic's netlist (dev runs).
 The core's own configuration still simulates Magic's netlist.
+
+## Envelope model
+
+**Throttle source turned round.** The first cut-loop run pulled the throttle
+current out of THR, so the core ran at 2.4 mA and the port resistance at
+-91 ohm, and a larger throttle raised the core current. Fix: the bench source
+pushes its current into THR, as the loop's throttle does.
+
+**Core fed by nothing.** With the bias block's core output moved to its own net
+for the current probe, the probe source was missing, and the port resistance
+read 0.01 ohm. Fix: `Vcore` joins the net to XO in every model deck.
+
+**Port resistance not settled.** After a level change the port resistance took
+about 1.2 us to settle (the pins' mean levels move through Rf and the bank
+capacitors), and at 1 us a level still read 2.5 ohm off (range A, tt). Fix:
+range A holds each level 1.5 us and reads the last 0.3 us. Range B settles in
+0.3 us and holds 0.6 us.
+
+**A minute of gmin stepping.** The loop's static transfer was first a DC sweep
+of the OTA's gate, 120 points, each of which fell back to gmin stepping, so the
+deck took 52 s for 0.5 s of analysis (slow_cold). At slow_hot the same sweep ran
+past 600 s and was stopped. Fix: five operating points around the hold level,
+joined by straight lines (5 s).
+
+**Sweep too short for the supply end.** The small-signal twin of the balance is
+found by raising the throttle until the small-signal port resistance reaches
+-R1. With a fixed span, range A at slow_cold and 2.75 V stopped at -19.3 ohm.
+Fix: the sweep runs to a quarter past the throttle at which the grid's core
+current, extended in a straight line, reaches zero.
+
+**Twin's reactance from straight lines.** Linear interpolation between eight
+sweep steps moved pushing_a at tt between 0.001 and 0.016 ppm with the step
+count. Fix: cubics through the four steps around the crossing. The twin's
+pulling then read 62.54 ppm against 62.46 ppm from the balance's own large-signal
+reactance (tt, dev runs).
+
+**Buffer stalls the cold level runs.** At fast_cold the cut-loop level run
+stopped with "timestep too small" in the buffer's output npn at 50 points a
+cycle, as balance_a did. Fix: 100 points a cycle when cold at the high supply.
+
+## Operating conditions
+
+**Swing follows IREF at the crossing corners.** The buffer's tail reference is
+IREF through an rppd, so the output swing scales with IREF and the rppd corner.
+At 18 uA the swing fell to 0.546 V (slow_cold_bcs, range A), and at 22 uA it rose
+to 0.929 V with 1.533 V across the output pair (fast_cold_wcs, range B), make
+conditions. Not mended: a swing reference that follows neither IREF nor the
+rppd sheet is not built. The item stands in signoff/pending, and the README
+states 18 to 22 uA for the sign-off corners only.
