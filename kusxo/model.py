@@ -421,10 +421,11 @@ def port_sweep(bench, spec, throttle, slope, supplies, temperature, name):
 
     The throttle current is raised in equal steps from the balance's, which
     lowers the core current until the small-signal resistance crosses -R1. A
-    first run finds each supply's core current with no throttle, and with the
-    grid's slope of core current against throttle that gives the throttle at
-    which the core would stop. The sweep ends at 98% of the way there, because
-    past it the bias block's mirror starves and its operating point fails.
+    first run finds each supply's core current at the balance's throttle, and
+    with the grid's slope of core current against throttle that gives the
+    throttle at which the core would stop. The sweep ends at 98% of the way
+    there, because past it the bias block's mirror starves and its operating
+    point fails.
     """
     header = bench.header
     if temperature is not None:
@@ -432,20 +433,20 @@ def port_sweep(bench, spec, throttle, slope, supplies, temperature, name):
         if count != 1:
             raise ModelError("the corner's header has no single .temp line")
 
-    lines = [".control", "set filetype=binary", "set appendwrite", "alterparam throttle=0"]
+    lines = [".control", "set filetype=binary", "set appendwrite", f"alterparam throttle={throttle:.6g}"]
     for supply in supplies:
-        lines += [f"alterparam vdd={supply:.6g}", "reset", "op", "write zero.raw i(vcore)"]
+        lines += [f"alterparam vdd={supply:.6g}", "reset", "op", "write core.raw i(vcore)"]
     lines += ["rusage time", ".endc"]
-    (bench.folder / "zero.raw").unlink(missing_ok=True)
-    bench.run("model_port.sp", setting(spec, lines), header=header, name=f"{name}_zero")
-    zero = [float(plot["i(vcore)"][0]) for plot in rawfile.read_all(bench.folder / "zero.raw")]
-    if len(zero) != len(supplies) or slope >= 0:
-        raise ModelError(f"{name}: {len(zero)} zero-throttle points for {len(supplies)} supplies,"
+    (bench.folder / "core.raw").unlink(missing_ok=True)
+    bench.run("model_port.sp", setting(spec, lines), header=header, name=f"{name}_core")
+    cores = [float(plot["i(vcore)"][0]) for plot in rawfile.read_all(bench.folder / "core.raw")]
+    if len(cores) != len(supplies) or slope >= 0:
+        raise ModelError(f"{name}: {len(cores)} operating points for {len(supplies)} supplies,"
                          f" core slope {slope:.4g}")
 
     lines = [".control", "set filetype=binary", "set appendwrite"]
-    for supply, core in zip(supplies, zero):
-        last = throttle + 0.98 * (core / -slope - throttle)
+    for supply, core in zip(supplies, cores):
+        last = throttle + 0.98 * core / -slope
         step = (last - throttle) / (spec.sweep_count - 1)
         lines.append(f"alterparam vdd={supply:.6g}")
         for k in range(spec.sweep_count):
