@@ -269,3 +269,13 @@ README names.
        lowest at codes 0 and 0 (1.88 at fast_cold). The datasheet gives the
        table of doc/conditions.md.
      - margin_a, margin_b with --at ca, cb in make conditions
+   * - R13
+     - Range A's amplitude loop rang for about 2 us after each step of the
+       balance bench and was barely damped at fast_cold.
+     - medium
+     - No change. The envelope model puts the loop's phase margin at the
+       balance at 58 deg at fast_cold and 84 to 128 deg elsewhere. The ringing
+       comes from the loop with the motional current held below the balance,
+       where the core runs at twice the current: there the model gives 50 deg
+       at 348 kHz (tt, dev run), close to the 350 kHz ring of model_check.
+     - loop_pm_a in model_a at every corner

@@ -423,9 +423,10 @@ def port_sweep(bench, spec, throttle, slope, supplies, temperature, name):
     lowers the core current until the small-signal resistance crosses -R1. A
     first run finds each supply's core current at the balance's throttle, and
     with the grid's slope of core current against throttle that gives the
-    throttle at which the core would stop. The sweep ends at 98% of the way
-    there, because past it the bias block's mirror starves and its operating
-    point fails.
+    throttle at which the core would stop. The sweep ends at 90% of the way
+    there, because near the end the bias block's mirror starves and its
+    operating point can fail (98% failed at 125 C on the fast process). The
+    crossing lies near 65% in every sign-off run.
     """
     header = bench.header
     if temperature is not None:
@@ -446,7 +447,7 @@ def port_sweep(bench, spec, throttle, slope, supplies, temperature, name):
 
     lines = [".control", "set filetype=binary", "set appendwrite"]
     for supply, core in zip(supplies, cores):
-        last = throttle + 0.98 * core / -slope
+        last = throttle + 0.9 * core / -slope
         step = (last - throttle) / (spec.sweep_count - 1)
         lines.append(f"alterparam vdd={supply:.6g}")
         for k in range(spec.sweep_count):

@@ -156,3 +156,9 @@ to 0.929 V with 1.533 V across the output pair (fast_cold_wcs, range B), make
 conditions. Not mended: a swing reference that follows neither IREF nor the
 rppd sheet is not built. The item stands in signoff/pending, and the README
 states 18 to 22 uA for the sign-off corners only.
+
+**Twin sweep into a starved mirror.** The twin's sweep first ran to 98% of the
+way to the throttle that stops the core. With the loop fault planted, the last
+step at 125 C on the fast process failed its operating point, and the fault run
+gave no value at fast_cold (CI run of 1c4062e). Fix: the sweep ends at 90%. The
+crossing lay between 56% and 70% of the way in every sign-off run of that CI.
