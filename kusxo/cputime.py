@@ -17,7 +17,8 @@ def bench_times(spec):
 
     A run folder holds one ngspice log for a deck bench (run.log) and several
     for a command bench (one a deck, subfolders included). Every one of them
-    must carry its analysis time.
+    must carry its analysis time. A command bench that simulates nothing (the
+    core's rule script) leaves only command.log and counts no time.
     """
     rows = {}
     for bench in sorted(p for p in pathlib.Path(spec).iterdir() if p.is_dir()):
@@ -25,8 +26,8 @@ def bench_times(spec):
         seconds = []
         for run in runs:
             logs = sorted(log for log in run.rglob("*.log") if log.name not in SCRIPT_LOGS)
-            if not logs:
-                raise ValueError(f"{run}: no ngspice log")
+            if not logs and not (run / "command.log").is_file():
+                raise ValueError(f"{run}: no log")
             for log in logs:
                 found = PATTERN.findall(log.read_text(errors="replace"))
                 if not found:

@@ -242,7 +242,7 @@ RANGES = {
             "fast_cold": (1.743e-3, 48.72e-6, 0.747, 0.744),
         },
         amplitude_step=0.06, throttle_step=1.0e-6,
-        level_time=1.5e-6, window=0.3e-6, check_time=(2.5e-6, 2.5e-6),
+        level_time=1.5e-6, window=0.3e-6, check_time=(2.2e-6, 2.2e-6),
     ),
     "b": Range(
         name="b", f0=305.28e6, r1=10.9, l1=90.6e-6, c1=3.0e-15,
@@ -254,7 +254,7 @@ RANGES = {
             "fast_cold": (6.269e-3, 87.01e-6, 0.763, 0.751),
         },
         amplitude_step=0.06, throttle_step=4e-6,
-        level_time=0.6e-6, window=0.25e-6, check_time=(1.5e-6, 1.5e-6),
+        level_time=0.5e-6, window=0.2e-6, check_time=(1.0e-6, 1.2e-6),
     ),
 }
 

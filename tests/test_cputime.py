@@ -43,6 +43,8 @@ def test_command_bench_sums_its_decks(tmp_path):
 def test_run_folder_without_a_log_fails(tmp_path):
     run = tmp_path / "spec" / "model_b" / "tt"
     run.mkdir(parents=True)
-    (run / "command.log").write_text("amp_ma = 7.3\n")
-    with pytest.raises(ValueError, match="no ngspice log"):
+    with pytest.raises(ValueError, match="no log"):
         cputime.bench_times(tmp_path / "spec")
+    # a command that simulates nothing counts no time
+    (run / "command.log").write_text("lu_tie_um = 7\n")
+    assert cputime.bench_times(tmp_path / "spec")["model_b"] == (1, 0.0)
