@@ -57,9 +57,10 @@ the buffer's output pair to 1.511 V at fast_cold_wcs (`make conditions`).
 
 ## Results
 
-Every figure below comes from the CI run of commit 777ed13 on a clean clone
+Every figure below comes from the CI run of commit d7d6107 on a clean clone
 (`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
-SIGNOFF OPEN, with every open item in `signoff/pending`. In `signoff/kusxo.toml`
+SIGNOFF PASS for `signoff/kusxo.toml` and SIGNOFF OPEN for
+`signoff/kusxo_core.toml`, whose two open rows stand in `signoff/pending`. In `signoff/kusxo.toml`
 the view is mixed: the core is simulated from its extracted layout, and the bias,
 loop and buffer from their schematics (signoff prints "met on the schematic" for
 such rows). `signoff/kusxo_core.toml` judges the core alone, extracted. The worst
@@ -86,12 +87,12 @@ figure over the four corners is given, with the range over the corners in bracke
 | idd_b | range B supply current, loop settled | at most 20 mA | 6.43 mA | tt |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold |
 | tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 76.6 deg (76.6 to 95.3) | slow_hot |
-| loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | LPA | fast_cold |
-| loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | LPB | fast_cold |
-| agree_a/b | model amplitude against the transistors' balance | at most 15% | AGA (A), AGB (B) | AGC |
-| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | PSH | PSC |
-| jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | JIT | slow_hot |
-| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | PTM | PTC |
+| loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 58.4 deg (58.4 to 128.5) | fast_cold |
+| loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 84.9 deg (84.9 to 132.3) | fast_cold |
+| agree_a/b | model amplitude against the transistors' balance | at most 15% | 1.00% (A), 5.48% (B) | slow_cold, slow_hot |
+| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.0092 ppm | slow_hot |
+| jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | 0.130 ps | slow_hot |
+| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.037 ppm | fast_cold |
 
 The osc rows check that the oscillator runs on the wanted mode. A transient's
 zero crossings are no precision measure of frequency (steady_b at tt moved by
@@ -163,24 +164,31 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 660 s of wall time on 8 cores and 70.1 CPU minutes (69.1
-user, 1.0 system), against a budget of 120 on a 2-core machine. The ngspice
-analysis time of each bench, as the CI log prints it:
+The same CI run took 1376 s of wall time on 8 cores and 123.2 CPU minutes
+(121.9 user, 1.3 system). That misses the budget of 120 on a 2-core machine by
+3.2 minutes, and it stands in `signoff/pending`. The envelope model added about
+29 minutes of ngspice time, and the planted loop fault reruns model_a at every
+corner, which costs about as much again as model_a's 807 s. The ngspice analysis time of each bench, as the
+CI log prints it:
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| model_a | 4 | MA |
-| model_b | 4 | MB |
-| balance_a | 14 | 1188 |
-| balance_b | 14 | 1246 |
-| buffer_a | 80 | 120 |
-| buffer_b | 80 | 163 |
-| margin_a, margin_b | 8 | 10 |
-| startup_a, startup_b | 8 | 88 |
-| steady_a | 4 | 394 |
-| steady_b | 4 | 647 |
+| model_a | 4 | 807 |
+| model_b | 4 | 932 |
+| balance_a | 14 | 1269 |
+| balance_b | 14 | 1380 |
+| buffer_a | 80 | 113 |
+| buffer_b | 80 | 141 |
+| margin_a, margin_b | 8 | 7 |
+| startup_a, startup_b | 8 | 73 |
+| steady_a | 4 | 418 |
+| steady_b | 4 | 626 |
 | tailloop | 4 | 2 |
 | core_b (kusxo_core.toml) | 4 | 2 |
+
+Most of the model's time is its closed-loop check run and its two cut-loop
+level runs, each with the buffer in place. Dropping the buffer from the level
+runs, where it only loads the pins, is the next cut.
 
 The balance benches hold two levels around each corner's preset balance, 3 us
 each in range A (its loop rings for about 2 us after a step) and 0.5 and 2 us in
@@ -191,9 +199,10 @@ steady_b at slow_cold from 658 s to 165 s.
 
 ## Status
 
-Every row of the specification is measured, and every locked row is met. The
+Every row of the specification is measured, and every locked row is met.
+The CI run misses its CPU budget by 3.2 minutes. The
 core is drawn and extracted, and the envelope model agrees with the
-transistors' own balance to within 3.5% at every corner. Both circuit faults
+transistors' own balance to within 5.5% at every corner. Both circuit faults
 are caught (the bias diode ten times too wide by margin_b, the OTA's input
 degeneration ten times too small by loop_pm_a), and so is the layout fault.
 `signoff/pending` still lists the rule script's two rows of the drawn core,

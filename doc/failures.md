@@ -162,3 +162,12 @@ way to the throttle that stops the core. With the loop fault planted, the last
 step at 125 C on the fast process failed its operating point, and the fault run
 gave no value at fast_cold (CI run of 1c4062e). Fix: the sweep ends at 90%. The
 crossing lay between 56% and 70% of the way in every sign-off run of that CI.
+
+## CI time
+
+**Over the CPU budget.** With the envelope model the CI run of d7d6107 took
+123.2 CPU minutes against 120. An earlier run (1c4062e) spent 895 s in model_a
+and 1200 s in model_b, most of it in the closed-loop check runs. Shorter check
+and level holds in range B (1.0 and 1.2 us, 0.5 us) and in range A's check
+(2.2 us a level) brought them to 807 s and 932 s, which was not enough. Not
+fixed yet: the next cut drops the buffer from the model's level runs.

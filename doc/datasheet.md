@@ -1,0 +1,206 @@
+# kusxo datasheet
+
+kusxo is a resonator oscillator macro for IHP SG13G2. One npn13G2 Pierce stage
+drives a 100 MHz third-overtone crystal (range A) or a 304 MHz SAW resonator
+(range B), with binary cap_cmim load banks on both pins. An amplitude loop starts
+the core at its full current and throttles it once the swing at XO reaches about
+0.2 V, and a differential ECL-style buffer delivers the clock. The macro contains
+no logic. RANGE, EN and the codes are static pins from the chip's 1.2 V logic.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 2.25 to 2.75 V | the only supply |
+| XI | analog | mean 0.65 V (A), 0.70 V (B) oscillating, tt | resonator, core base, CA bank |
+| XO | analog | mean 0.66 V (A), 0.76 V (B) oscillating, tt | resonator, core collector, CB bank, trap coil in range A |
+| IREF | input | 20 uA into the pin | reference current |
+| EN | input | 1.2 V logic | high enables the macro |
+| RANGE | input | 1.2 V logic | low selects range A, high range B |
+| CA<3:0>, CB<3:0> | input | 1.2 V logic | binary load codes, 0.49 pF LSB |
+| OUTP, OUTN | output | high about VDD - 0.85 V | differential clock, 0.3 pF each |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD | 2.25 to 2.75 V, slewing by at most 1.5 V/us |
+| Temperature | -40 to 125 C |
+| IREF | 20 uA, 18 to 22 uA at the sign-off corners (see below) |
+| Control pins | 1.2 V logic, 1.08 to 1.32 V, static while EN is high |
+| Output load | 0.3 pF on each of OUTP and OUTN |
+| Range A resonator | crystal, R1 18.3 ohm, L1 2.1 mH, C1 1.2 fF, C0 3.5 pF, with its 33.4 MHz fundamental (9 C1, R1/9) |
+| Range A board | trap coil 0.47 uH (Q 40) through 1 nF on XO |
+| Range B resonator | SAW, R1 10.9 ohm, L1 90.6 uH, C1 3.0 fF, C0 4.0 pF |
+| Both ranges | 0.5 pF between the pins and 2 pF from each pin to ground |
+
+The sign-off corners are tt (2.5 V, 27 C), slow_hot (ss, 2.25 V, 125 C),
+slow_cold (ss, 2.25 V, -40 C) and fast_cold (ff, 2.75 V, -40 C), with the
+passives and the npn at their matching corners. The crossing corners of
+doc/crossings.md pair the MOS corners with the opposite passive corners.
+
+IREF sets every current in the macro. From 18 to 22 uA every row holds at the
+sign-off corners. At the crossing corners the output swing follows IREF and the
+rppd corner, and it leaves its 0.6 to 0.9 V window at both ends (0.546 V at
+18 uA and slow_cold_bcs, 0.929 V with 1.533 V across the output pair at 22 uA and
+fast_cold_wcs). That case is open. A supply step of 0.5 V in 300 ns kept every
+device within its limit at all eight corners, and one in 100 ns took the
+buffer's output pair to 1.511 V at fast_cold_wcs. The runs are in
+doc/conditions.md (`make conditions`, working tree of 2026-12-24 before commit
+412a9dd).
+
+## Start-up margin against the codes
+
+The margin is the negative resistance that the motional arm sees at start-up
+current, divided by R1. Range A needs at least 3 and range B at least 2. The table
+gives the worst over the four sign-off corners (from the same conditions runs).
+Range A's worst is always fast_cold, and its resistance at 33.4 MHz stays between
+354 and 491 ohm, so the fundamental never starts.
+
+| CA | CB | Range A margin | Range B margin |
+|---|---|---|---|
+| 0 | 0 | 0.86 | 1.88 |
+| 0 | 5 | 1.74 | 2.19 |
+| 0 | 10 | 2.55 | 2.43 |
+| 0 | 15 | 3.27 | 2.45 |
+| 5 | 0 | 1.14 | 2.17 |
+| 5 | 5 | 2.19 | 2.48 |
+| 5 | 10 | 3.13 | 2.47 |
+| 5 | 15 | 3.94 | 2.36 |
+| 10 | 0 | 1.41 | 2.40 |
+| 10 | 5 | 2.60 | 2.47 |
+| 10 | 10 | 3.64 | 2.35 |
+| 10 | 15 | 4.50 | 2.22 |
+| 15 | 0 | 1.65 | 2.44 |
+| 15 | 5 | 2.97 | 2.35 |
+| 15 | 10 | 4.08 | 2.22 |
+| 15 | 15 | 4.95 | 2.08 |
+
+So range A starts with CB at 15, or with CB at 10 and CA at 5 or more. Range B
+starts with every pair run except 0 and 0. The benches use CA 9 and CB 15 in
+range A and CA 5 and CB 6 in range B.
+
+## Results
+
+Every figure below comes from the CI run of commit d7d6107 on a clean clone
+(`.ci/run`), whose spec/values.csv and raw files also made the plots. The
+whole-macro benches simulate the core from its extracted layout and the bias,
+loop and buffer from their schematics, so their view is marked "mixed". signoff
+prints such rows as met on the schematic, because only the core is drawn. Rows
+from the envelope model are marked "model". Each figure is the worst over the
+four sign-off corners, with the range over the corners in brackets.
+
+| Row | Figure | Specification | Worst (range) | Corner | View |
+|---|---|---|---|---|---|
+| margin_b | range B margin at 304 MHz | at least 2 | 2.53 (2.53 to 2.85) | fast_cold | mixed |
+| core_margin_b | range B margin of the core alone | at least 2 | 2.58 (2.58 to 2.87) | fast_cold | extracted |
+| margin_a | range A margin at 100 MHz | at least 3 | 4.39 (4.39 to 5.91) | fast_cold | mixed |
+| fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 432 ohm (432 to 521) | fast_cold | mixed |
+| swing_a | output swing, each side | 0.6 to 0.9 V | 0.695 to 0.773 V | fast_cold | mixed |
+| swing_b | output swing, each side | 0.6 to 0.9 V | 0.699 to 0.785 V | fast_cold | mixed |
+| duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.2 to 50.9% | | schematic buffer |
+| duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.3 to 51.8% | | schematic buffer |
+| vce_startup_a/b | npn VCE at power-up and enable | at most 1.5 V | 1.23 V (A), 1.17 V (B) | slow_cold | mixed |
+| vce_steady_a/b | npn VCE oscillating and at disable | at most 1.5 V | 1.39 V (A), 1.40 V (B) | slow_cold | mixed |
+| vce_balance_a/b | npn VCE at the closed-loop balance | at most 1.5 V | 1.38 V (A), 1.38 V (B) | slow_cold | mixed |
+| vce_loop_a/b | the same, 10 mismatch samples at tt | at most 1.5 V | 1.32 V (A), 1.33 V (B) | tt | mixed |
+| lv_startup_a/b, lv_steady_a/b | sg13_lv terminal pairs | at most 1.32 V | 1.224 V | fast_cold | mixed |
+| idd_b | range B supply current, loop settled | at most 20 mA | 6.43 mA | tt | mixed |
+| settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold | mixed |
+| osc_a, osc_b | runs on the wanted mode | within 1000 ppm | 962 ppm (A), -249 ppm (B) | slow_hot, slow_cold | mixed |
+| tail_loop_pm | buffer's tail-replica loop | at least 45 deg | 76.6 deg | slow_hot | schematic |
+| loop_pm_a | amplitude loop phase margin, range A | at least 45 deg | 58.4 deg (58.4 to 128.5) | fast_cold | model |
+| loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 84.9 deg (84.9 to 132.3) | fast_cold | model |
+| agree_a | model amplitude against the transistors | at most 15% | 1.00% (0.16 to 1.00) | slow_cold | model, mixed |
+| agree_b | model amplitude against the transistors | at most 15% | 5.48% (0.18 to 5.48) | slow_hot | model, mixed |
+| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.0092 ppm | slow_hot | model |
+| jitter_a (stretch) | rms jitter, 12 kHz to 20 MHz, estimate | under 0.5 ps | 0.130 ps (0.091 to 0.130) | slow_hot | model |
+| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.037 ppm | fast_cold | model |
+
+The osc rows only check the mode. A transient's zero crossings are no
+frequency measure (steady_b moved by 314 ppm between 200 and 800 points a
+cycle), which is why the model gives pushing and pulling from the load.
+
+## Envelope model
+
+`kusxo/model.py` cuts the amplitude loop at THR and simulates the blocks at the
+corner that signoff sets. Two runs hold the motional current at two levels for
+each of two throttle currents, and give the port resistance, the hold level of
+the crest detector and the core current on that grid. Operating points and AC
+runs of the cut loop give the OTA's static transfer and its response, the
+detector's pole and the main legs' RC. The balance is where the port resistance
+equals -R1 and the loop returns the throttle current it was given. Around it
+the resonator's envelope obeys dI/dt = -(R1 + R(I)) I / (2 L1), so the loop gain
+has a fast path (the core's gain moves XO's swing at once) and a slow one
+through the envelope pole. Each model_a and model_b run then simulates the whole
+macro closed, with the motional current held at the model's amplitude divided
+by 1.15 and by 0.85, and interpolates the transistors' own balance.
+
+The frequency comes from the port's capacitance C and the resonator's C1 as
+f = fs sqrt(1 + C1/C) ("Recent Development of Quartz Oscillators", section 2,
+equation 8). At the balance the large-signal reactance gives C. For pushing and
+pulling over temperature the model uses the small-signal twin of the balance,
+the operating point whose smaller core current gives a small-signal port
+resistance of -R1, at 2.25 and 2.75 V and at -40 and 125 C. At tt in range A the
+twin's pulling read 62.54 ppm against 62.46 ppm from the balance itself (dev
+run). Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+the small-signal margin, so it is a lower bound.
+
+| Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
+|---|---|---|---|---|---|---|---|---|
+| motional current, model (mA) | 2.125 | 2.568 | 2.269 | 1.750 | 7.323 | 8.064 | 7.365 | 6.505 |
+| motional current, transistors (mA) | 2.143 | 2.572 | 2.292 | 1.743 | 7.522 | 8.531 | 7.672 | 6.517 |
+| XO swing at the balance (V peak) | 0.211 | 0.235 | 0.210 | 0.192 | 0.250 | 0.262 | 0.242 | 0.237 |
+| throttle current (uA) | 42.5 | 37.4 | 39.7 | 47.3 | 70.8 | 46.7 | 60.2 | 92.5 |
+| loop gain at low frequency (dB) | 27.0 | 22.3 | 27.1 | 30.4 | 12.9 | 8.0 | 12.3 | 16.3 |
+| unity-gain frequency (kHz) | 195 | 67 | 154 | 332 | 119 | 27 | 92 | 240 |
+| phase margin (deg) | 83.8 | 128.5 | 93.2 | 58.4 | 108.2 | 132.3 | 112.2 | 84.9 |
+| envelope pole (Hz) | 710 | 737 | 665 | 721 | 8724 | 8299 | 8918 | 8857 |
+| settling to 2% (us) | 74 | 98 | 75 | 58 | 20 | 27 | 20 | 17 |
+| pulling above fs (ppm) | 62.5 | 58.6 | 58.8 | 67.2 | 157.0 | 149.5 | 150.4 | 165.9 |
+| small-signal margin | 5.63 | 5.76 | 5.90 | 4.40 | 2.77 | 2.53 | 2.83 | 2.53 |
+| start-up from thermal noise (us) | 705 | 689 | 675 | 956 | 131 | 151 | 127 | 151 |
+
+The settling time is that of the closed loop's response to a step at its
+reference. Its slow part is the envelope, so range A settles in tens of
+microseconds, while the loop alone with the motional current held settles in
+about 2 us. The loop's phase margin is lowest at fast_cold, where the core's
+gain is highest. Below the balance, where the core runs at about twice its
+current, the held loop has about 50 deg (tt, dev run), which is the ringing that
+the balance benches show after each step. In range B at slow_hot the held loop's
+gain stays below 1, so it has no crossover.
+
+The jitter estimate feeds the `.noise` of the whole macro at its enabled DC
+point, referred to the resonator port, into the phase noise
+S_phi(fm) = (S_i(f0 + fm) + S_i(f0 - fm)) / I^2, because above the crystal's
+Leeson corner near 0.7 kHz only the additive floor counts. ngspice has no
+periodic noise analysis, so the estimate misses cyclostationary noise and
+up-converted flicker noise, and it is printed as a stretch figure only. The
+buffer's input bias resistors give half to three quarters of the output noise,
+and the core npn 4 to 7% (jitter-piece runs at the four corners, dev). The run uses the Sparse solver (KLU off), and it checks that every
+rppd and rsil resistor makes noise.
+
+## Plots
+
+Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit d7d6107. The
+layout plot comes from layout/kusxo_core.py.
+
+![Port resistance against frequency](port_resistance.png)
+
+![Start-up from enable](startup.png)
+
+![Outputs in steady oscillation](outputs.png)
+
+![Envelope loop gain](envelope_loop.png)
+
+![Envelope loop step response](envelope_step.png)
+
+![kusxo_core layout](kusxo_core_layout.png)
+
+## Open items
+
+- IREF at 18 and 22 uA at the crossing corners, where the buffer's swing leaves
+  its window (above).
+- The rule script's two rows of the drawn core (LU.b tie distance and metal
+  spacing), which signoff cannot run in its analog kind. `make rules` runs them
+  in CI, and they read 7.0 um and no violations.
