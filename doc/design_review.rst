@@ -221,7 +221,7 @@ README names.
 
    * - R8
      - Binary bank bits drawn as single capacitors of unequal shape could
-       miss their ratio, so the issue asks for bits built from the LSB unit
+       miss their ratio, so the project asks for bits built from the LSB unit
        where the ratio needs it.
      - low
      - The kit's cap_cmim model has a sidewall term of 40 aF per metre of

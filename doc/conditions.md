@@ -1,6 +1,6 @@
 # Operating conditions
 
-Three cases of issue 7 ask what the macro accepts beyond its nominal inputs: the
+These runs find what the macro accepts beyond its nominal inputs: the
 reference current at IREF, the slew of the supply, and the bank codes. The core's
 start-up current, the loop's reference and the buffer's currents are all mirrored
 from IREF, so the output swing and the device voltages follow it. A fast rise of
