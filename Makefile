@@ -7,6 +7,9 @@ CORNERS := tt slow_hot slow_cold fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := margin_a margin_b startup_a startup_b steady_a steady_b buffer_a buffer_b balance_a balance_b
 export PYTHONPATH := $(CURDIR)
+# One BLAS thread a Python process; the default spins a thread a core in every post step
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
 .PHONY: all setup typical blocks crossings conditions gmid probes probes-check layout rules klvs test signoff check clean plots
 

@@ -2,10 +2,11 @@ model_levels: amplitude loop cut at THR, motional arm replaced by a held sinusoi
 
 * The model writes setting.inc: the range include, the throttle current into the
 * bias block, the two motional current levels, their switch time, the run's end
-* and the pin presets.
+* and the pin presets. open_levels.spice is the top cell cut at THR, with the
+* buffer replaced by its load (benches/model_buffer_load.inc).
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 .include setting.inc
-.include open.spice
+.include open_levels.spice
 .include $ROOT/benches/macro.inc
 Vsup VS 0 {vdd}
 

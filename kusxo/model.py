@@ -289,11 +289,19 @@ class Bench:
         return rawfile.read(self.folder / name)
 
 
-def open_top():
-    """The top cell with the loop's THR and the bias block's core output on their own nets."""
+def open_top(buffer=True):
+    """The top cell with the loop's THR and the bias block's core output on their own nets.
+
+    Without buffer, the buffer instance gives way to its load on the macro.
+    """
     text = (ROOT / "cells" / "kusxo.spice").read_text()
     text = loopgain.split(text, "kusxo", "XLOOP", "THR", "THR_LOOP")
     text = loopgain.split(text, "kusxo", "XBIAS", "XO", "ICORE_OUT")
+    if not buffer:
+        load = (ROOT / "benches" / "model_buffer_load.inc").read_text()
+        text, count = re.subn(r"(?im)^XBUF\b.*$", lambda _: load.rstrip("\n"), text)
+        if count != 1:
+            raise ModelError(f"the top cell holds {count} buffer instances, not one")
     return text
 
 
@@ -304,7 +312,7 @@ def setting(spec, lines):
 
 def level_run(bench, spec, throttle, amplitudes, presets, index):
     tupper = math.ceil(spec.level_time * spec.f0) / spec.f0
-    tstep = 1 / (spec.f0 * points(bench, spec))
+    tstep = 1 / (spec.f0 * points(bench, spec, buffer=False))
     lines = [
         f".param throttle={throttle:.6g} lower={amplitudes[0]:.6g} upper={amplitudes[1]:.6g}",
         f".param tupper={tupper:.6g} xo0={presets[0]:.6g} xi0={presets[1]:.6g}",
@@ -337,10 +345,10 @@ def level_run(bench, spec, throttle, amplitudes, presets, index):
     return rows
 
 
-def points(bench, spec):
+def points(bench, spec, buffer=True):
     """Time points a cycle. Cold at the high supply, the buffer's output pair stalls the
-    run at 50, as in the balance benches, so those runs take twice as many."""
-    return 2 * spec.points if bench.temperature < -10 and bench.supply > 2.5 else spec.points
+    run at 50, as in the balance benches, so runs with the buffer take twice as many."""
+    return 2 * spec.points if buffer and bench.temperature < -10 and bench.supply > 2.5 else spec.points
 
 
 def fundamental(t, v, frequency):
@@ -525,6 +533,7 @@ def characterise(bench, spec, report):
     guess = spec.guesses.get(bench.corner, spec.guesses["tt"])
     amplitude0, throttle0, xo0, xi0 = guess
     (bench.folder / "open.spice").write_text(open_top())
+    (bench.folder / "open_levels.spice").write_text(open_top(buffer=False))
     bench.loop_netlist = loopgain.split(bench.netlist, "kusxo_loop", "Xm1", "hold", "hold_gate")
 
     # Motional current and throttle grid
@@ -571,13 +580,17 @@ def characterise(bench, spec, report):
         table.write("frequency_hz,gain_db,phase_deg\n")
         for f, g in zip(FREQUENCY, gain):
             table.write(f"{f:.6g},{20 * math.log10(abs(g)):.6g},{math.degrees(np.angle(g)):.6g}\n")
-    times, step = closed_loop_step(FREQUENCY, gain, unity or corner_frequency(FREQUENCY, gain))
-    settle = settling_time(times, step)
-    with open(bench.folder / "step.csv", "w") as table:
-        table.write("time_s,amplitude\n")
-        shown = np.flatnonzero(times <= 3 * settle)
-        for t, y in zip(times[shown][::max(len(shown) // 500, 1)], step[shown][::max(len(shown) // 500, 1)]):
-            table.write(f"{t:.6g},{y:.6g}\n")
+    settle = None
+    if margin > 0:
+        times, step = closed_loop_step(FREQUENCY, gain, unity or corner_frequency(FREQUENCY, gain))
+        settle = settling_time(times, step)
+        with open(bench.folder / "step.csv", "w") as table:
+            table.write("time_s,amplitude\n")
+            shown = np.flatnonzero(times <= 3 * settle)
+            for t, y in zip(times[shown][::max(len(shown) // 500, 1)], step[shown][::max(len(shown) // 500, 1)]):
+                table.write(f"{t:.6g},{y:.6g}\n")
+    else:
+        report("the envelope loop has no phase margin, so it does not settle and no step is given")
 
     # Frequency against supply and temperature, and start-up
     reactance = evaluate(fits["reactance"], amplitude, throttle)
@@ -594,8 +607,9 @@ def characterise(bench, spec, report):
     small_margin = -port_impedance(bench.read("startup.raw"), spec.f0).real / spec.r1
     startup = startup_time(small_margin, spec.r1, spec.l1, amplitude, bench.temperature)
 
-    report(f"model loop: phase margin {margin:.4g} deg at {(unity or 0) / 1e3:.4g} kHz, settles in"
-           f" {settle * 1e6:.4g} us; pushing {pushing:.3g} ppm, over temperature"
+    settling = "does not settle" if settle is None else f"settles in {settle * 1e6:.4g} us"
+    report(f"model loop: phase margin {margin:.4g} deg at {(unity or 0) / 1e3:.4g} kHz, {settling};"
+           f" pushing {pushing:.3g} ppm, over temperature"
            f" {max(over_temperature) - min(over_temperature):.3g} ppm; small-signal margin"
            f" {small_margin:.4g}, start-up {startup * 1e6:.4g} us")
 
@@ -621,7 +635,7 @@ def characterise(bench, spec, report):
         f"held_pm_deg = {held_margin:.6g}",
         *([f"held_unity_khz = {held_unity / 1e3:.6g}"] if held_unity else []),
         f"envelope_pole_hz = {envelope_pole(amplitude, r_amplitude, spec.l1) / (2 * math.pi):.6g}",
-        f"settle_us = {settle * 1e6:.6g}",
+        *([f"settle_us = {settle * 1e6:.6g}"] if settle is not None else []),
         f"pulling_ppm = {pulling:.6g}",
         f"pushing_ppm = {pushing:.6g}",
         f"pulling_temp_ppm = {max(over_temperature) - min(over_temperature):.6g}",

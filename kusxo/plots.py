@@ -221,14 +221,26 @@ def load(run):
         for corner in CORNERS:
             folder = spec / f"model_{name}" / corner
             frequency, gain = read_loop(folder / "loop.csv")
-            try:
-                margin, unity, _ = loopgain.margins(frequency, gain)
-            except LoopGainError as error:
-                raise PlotError(f"{folder / 'loop.csv'}: {error}") from None
+            margin, unity = loop_margin(frequency, gain, folder / "loop.csv")
             data["loop"][name, corner] = frequency, gain, margin, unity
             if (folder / "step.csv").exists():
                 data["step"][name, corner] = read_table(folder / "step.csv", STEP_HEADER)
     return data
+
+
+def loop_margin(frequency, gain, path):
+    """Phase margin and unity-gain frequency, as the model gives them.
+
+    A loop whose gain stays below 1 has no crossover, and the model prints its
+    margin as 180 deg with no unity-gain frequency.
+    """
+    if np.abs(gain).max() < 1:
+        return 180.0, None
+    try:
+        margin, unity, _ = loopgain.margins(frequency, gain)
+    except LoopGainError as error:
+        raise PlotError(f"{path}: {error}") from None
+    return margin, unity
 
 
 # Figures
@@ -325,8 +337,9 @@ def draw_loop(data, path):
             top.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLORS[corner],
                          label=f"{corner} ({margin:.0f} deg)")
             bottom.semilogx(frequency, phase, color=COLORS[corner])
-            bottom.plot(unity, np.interp(math.log(unity), np.log(frequency), phase),
-                        "o", color=COLORS[corner], markersize=4)
+            if unity is not None:
+                bottom.plot(unity, np.interp(math.log(unity), np.log(frequency), phase),
+                            "o", color=COLORS[corner], markersize=4)
         top.axhline(0, color="0.5", linestyle=":")
         bottom.axhline(PHASE_MARGIN_MIN - 180, color="tab:orange", linestyle="--", linewidth=1.2)
         top.set_title(spec["title"])

@@ -186,3 +186,22 @@ def test_loop_below_unity_has_no_crossover():
     assert model.corner_frequency(FREQUENCY, loop) == pytest.approx(1e4, rel=0.02)
     # above unity the loop's own margin is used
     assert model.margins(FREQUENCY, two_pole_loop(10, 1e4), notes.append, "test")[0] < 40
+
+
+def test_level_top_replaces_the_buffer_by_its_load():
+    full, levels = model.open_top(), model.open_top(buffer=False)
+    assert "XBUF" in full and "XMBUFLOAD" not in full
+    assert "XBUF " not in levels and levels.count("XMBUFLOAD IBUF IBUF VDD VDD") == 1
+    assert "THR_LOOP" in levels and "ICORE_OUT" in levels
+
+
+def test_level_top_without_a_buffer_instance_fails(monkeypatch, tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    text = (model.ROOT / "cells" / "kusxo.spice").read_text()
+    (cells / "kusxo.spice").write_text(text.replace("XBUF ", "XOUT "))
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "model_buffer_load.inc").write_text("* load\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(ModelError, match="0 buffer instances"):
+        model.open_top(buffer=False)

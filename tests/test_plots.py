@@ -152,10 +152,21 @@ def test_garbled_loop_fails(run, tmp_path, text, match):
     fails(run, tmp_path / "out", match)
 
 
-def test_loop_that_never_crosses_fails(run, tmp_path):
+def test_loop_below_unity_is_drawn_without_a_crossover(run, tmp_path):
     loop = run / "spec" / "model_b" / "tt" / "loop.csv"
     loop.write_text("frequency_hz,gain_db,phase_deg\n1,-10,0\n10,-20,-45\n100,-30,-80\n")
-    fails(run, tmp_path / "out", "never crosses 1")
+    frequency, gain = plots.read_loop(loop)
+    assert plots.loop_margin(frequency, gain, loop) == (180.0, None)
+    plots.main([str(run), "--out", str(tmp_path / "out")])
+    assert (tmp_path / "out" / "envelope_loop.png").stat().st_size > 1000
+
+
+def test_loop_that_crosses_unity_takes_its_margin(run, tmp_path):
+    loop = run / "spec" / "model_b" / "tt" / "loop.csv"
+    loop.write_text("frequency_hz,gain_db,phase_deg\n1,20,0\n10,10,-90\n100,-10,-150\n")
+    frequency, gain = plots.read_loop(loop)
+    margin, unity = plots.loop_margin(frequency, gain, loop)
+    assert margin == pytest.approx(60, abs=1) and unity == pytest.approx(10 ** 1.5, rel=0.02)
 
 
 def test_garbled_step_fails(run, tmp_path):
