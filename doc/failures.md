@@ -169,5 +169,22 @@ crossing lay between 56% and 70% of the way in every sign-off run of that CI.
 123.2 CPU minutes against 120. An earlier run (1c4062e) spent 895 s in model_a
 and 1200 s in model_b, most of it in the closed-loop check runs. Shorter check
 and level holds in range B (1.0 and 1.2 us, 0.5 us) and in range A's check
-(2.2 us a level) brought them to 807 s and 932 s, which was not enough. Not
-fixed yet: the next cut drops the buffer from the model's level runs.
+(2.2 us a level) brought them to 807 s and 932 s, which was not enough.
+
+Two causes were found. The buffer's edges cost about half of every model run
+that carries it. In range A at tt, a 1.5 us level run took 16.6 s with 782 of
+8695 time points rejected, and 7.8 s with one rejected when only the buffer's
+load was left (its bias diode and input couplings). A 1 us check run needed
+20678 Newton iterations with the buffer and 15341 without (dev runs). The level
+runs now carry the load alone, which moved the port resistance by 0.01% in that
+run. The check run keeps the whole buffer, so agree_a and agree_b still judge
+the model against the macro as built. The other cause was Python: each post
+step started one OpenBLAS thread a core, and the tests alone took 95 s of CPU
+for 27 s of wall time. The Makefile now sets one BLAS thread (24 s).
+
+Two other cuts were tried and dropped. Separate check runs, each starting from
+the fits' state at its own level, took as long as the single run, because the
+bilinear fits extrapolate poorly to 15% from their grid and the loop still rang
+(range A, tt, dev run). Forty points a cycle in balance_a saved about 13% and
+moved the balance by up to 1.3% and the VCE by 0.5% (tt mismatch draws against
+the CI run of d7d6107), so balance_a keeps fifty.
