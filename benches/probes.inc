@@ -1,6 +1,9 @@
 * Written by kusxo/probes.py from cells/; run `make probes` after a netlist change.
 .save v(outn)
 .save v(outp)
+.save v(xdut.xbuf.bg_a)
+.save v(xdut.xbuf.bg_b)
+.save v(xdut.xbuf.bg_e)
 .save v(xdut.xbuf.follow)
 .save v(xdut.xbuf.out_n_c)
 .save v(xdut.xbuf.out_p_c)
@@ -8,6 +11,7 @@
 .save v(xdut.xbuf.pre_n)
 .save v(xdut.xbuf.pre_p)
 .save v(xdut.xbuf.pre_tail)
+.save v(xdut.xbuf.vbg)
 .save v(xdut.xcore.xba_g0)
 .save v(xdut.xcore.xba_g1)
 .save v(xdut.xcore.xba_g2)

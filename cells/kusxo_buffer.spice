@@ -14,11 +14,39 @@ XRbias IBIAS bias_gate VSS rppd w=0.5u l=194u b=0 ; 100 kOhm
 XCbias bias_gate VDD cap_cmim w=36u l=36u ; 2 pF
 XMP1 flat_gate bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA into the flat reference
 XMP2 sense bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA load of the sense device
-XMP4 mirror_gate bias_gate VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down and level mirror
+XMP4 mirror_gate bias_gate VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down mirror
+
+* Band-gap reference
+* A Widlar cell: Q3 holds vbg at its own VBE plus R2/R3 times the VBE step
+* between Q1 at 5 uA a device and Q2 at 0.32 uA a device, 16 times thinner.
+* Every figure below is a ratio of rppd resistors times vbg, so the swing, the
+* common drops and the input level follow neither IREF nor the rppd corner.
+XMP6 vbg bias_gate VDD VDD sg13_hv_pmos w=72u l=1u ng=1 as=24.5p ad=24.5p ps=144.7u pd=144.7u ; 60 uA feed, fades with bias_gate at EN low
+XRbg1 vbg bg_a VSS rppd w=0.5u l=71u b=0 ; 37 kOhm, Q1 at 10 uA
+XQbg1a bg_a bg_a VSS VSS npn13G2 Nx=1 ; Q1, two devices to halve the area draw
+XQbg1b bg_a bg_a VSS VSS npn13G2 Nx=1
+XRbg2 vbg bg_b VSS rppd w=0.5u l=255u b=0 ; 66 kOhm, 4.6 times R3, sets the zero TC at tt
+XQbg2a bg_b bg_a bg_e VSS npn13G2 Nx=1 ; Q2, eight devices at 2.6 uA in all
+XQbg2b bg_b bg_a bg_e VSS npn13G2 Nx=1
+XQbg2c bg_b bg_a bg_e VSS npn13G2 Nx=1
+XQbg2d bg_b bg_a bg_e VSS npn13G2 Nx=1
+XQbg2e bg_b bg_a bg_e VSS npn13G2 Nx=1
+XQbg2f bg_b bg_a bg_e VSS npn13G2 Nx=1
+XQbg2g bg_b bg_a bg_e VSS npn13G2 Nx=1
+XQbg2h bg_b bg_a bg_e VSS npn13G2 Nx=1
+XRbg3 bg_e VSS VSS rppd w=0.5u l=55u b=0 ; 28.6 kOhm, 74 mV VBE step
+XQbg3 vbg bg_b VSS VSS npn13G2 Nx=1 ; Q3, takes the rest of the feed, about 27 uA
+XCbg vbg VSS cap_cmim w=26u l=26u ; 1 pF, holds vbg against the feed's ripple
 
 * Flat reference
+* The divider takes 0.27 V from vbg. XM1's 20 uA would raise the tap by 0.2 V
+* through its 10 kOhm, so a matched sink takes it out again.
+XRdiv vbg flat VSS rppd w=0.5u l=80u b=0 ; 41.6 kOhm
+XRflat flat VSS VSS rppd w=0.5u l=23.5u b=0 ; 12.2 kOhm, 0.27 V from a 9.4 kOhm source
 XM1 flat_gate flat_gate flat VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, gm/ID 12, matched to XM2
-XRflat flat VSS VSS rppd w=1u l=48u b=0 ; 12.5 kOhm, 0.27 V, under 0.35 V at slow_cold
+XMP7 sink_gate bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA, as XMP1
+XMS1 sink_gate sink_gate VSS VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; sink diode
+XMS2 flat sink_gate VSS VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; sinks XM1's current from the tap
 
 * Tail gate loop
 * The loop holds the replica source at the flat voltage. Every tail is a
@@ -27,16 +55,17 @@ XRflat flat VSS VSS rppd w=1u l=48u b=0 ; 12.5 kOhm, 0.27 V, under 0.35 V at slo
 XM2 sense flat_gate replica VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, same VGS as XM1
 XRreplica replica VSS VSS rsil w=1u l=298u b=0 ; 2.08 kOhm, 120 uA at 0.25 V
 XMR tail_gate tail_gate replica VSS sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; replica unit, 100 uA, gm/ID 10
-XMP3 loop_source bias_gate VDD VDD sg13_hv_pmos w=192u l=1u ng=1 as=65.3p ad=65.3p ps=384.7u pd=384.7u ; cuts the loop with IBIAS off, 160 uA limit
+XMP3 loop_source bias_gate VDD VDD sg13_hv_pmos w=288u l=1u ng=1 as=97.9p ad=97.9p ps=576.7u pd=576.7u ; cuts the loop with IBIAS off, 240 uA limit over the replica's 190 uA in cold low rsil
 XMP5 tail_gate sense loop_source VDD sg13_hv_pmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u ; loop driver, 110 uA, gm/ID 10
 XCloop sense VDD cap_cmim w=26u l=26u ; dominant pole, 1 pF
 XRgate tail_gate VSS VSS rppd w=0.5u l=194u b=0 ; 100 kOhm, holds the tail gates low with IBIAS off
 
-* Pull-down and input level mirror
+* Pull-down mirror and input level
 XMND mirror_gate mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 40 uA, gm/ID 8
 XCmirror mirror_gate VSS cap_cmim w=26u l=26u ; keeps output coupling off the mirror gate
-XMNV level mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; about 50 uA through XRlevel
-XRlevel VDD level VSS rppd w=1u l=62u b=0 ; 16 kOhm, input level about 0.8 V below VDD
+XMNV level flat_gate level_source VSS sg13_hv_nmos w=50u l=1u ng=1 as=17p ad=17p ps=100.7u pd=100.7u ; 2.5 units of XM1, so its source sits at the flat voltage
+XRlevel_source level_source VSS VSS rppd w=1u l=20.5u b=0 ; 5.3 kOhm, 50 uA at the flat voltage
+XRlevel VDD level VSS rppd w=1u l=62u b=0 ; 16 kOhm, input level about 0.8 V below VDD, three times the flat voltage
 XClevel level VDD cap_cmim w=26u l=26u ; input level held against the unequal pin swings
 
 * Input coupling
