@@ -53,19 +53,15 @@ CONDITION_CROSSINGS := fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs
 
 conditions: setup layout
 	@status=0; \
-	for iref in 16u 18u 20u 22u 24u; do \
-		signoff sim benches/conditions.toml margin_a margin_b startup_a startup_b --corner $(CONDITION_CORNERS),$(CONDITION_CROSSINGS) --at iref=$$iref -j 2 --out build/conditions/iref_short_$$iref || status=1; \
-	done; \
+	signoff sim benches/conditions.toml margin_a margin_b startup_a startup_b --corner $(CONDITION_CORNERS),$(CONDITION_CROSSINGS) --at iref=18u,22u -j 2 --out build/conditions/iref_short || status=1; \
+	signoff sim benches/conditions.toml steady_a steady_b --corner $(CONDITION_CORNERS) --at iref=18u,22u -j 2 --out build/conditions/iref_steady || status=1; \
 	for iref in 18u 22u; do \
-		signoff sim benches/conditions.toml steady_a steady_b --corner $(CONDITION_CORNERS) --at iref=$$iref -j 2 --out build/conditions/iref_steady_$$iref || status=1; \
 		signoff sim benches/conditions.toml steady_a steady_b --corner $(CONDITION_CROSSINGS) --at iref=$$iref -j 2 --out build/conditions/iref_steady_crossing_$$iref || status=1; \
 	done; \
-	signoff sim benches/conditions.toml startup_a --corner tt --at iref=17.5u,17.9u,18.1u,18.5u -j 2 --out build/conditions/standby_probe || status=1; \
-	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner slow_cold --at trise=10n,30n,100n,300n,1u -j 2 --out build/conditions/step_slow_cold || status=1; \
-	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner fast_cold_wcs,fast_cold --at trise=100n,300n,1u -j 2 --out build/conditions/step_fast || status=1; \
-	for corner in tt slow_hot slow_cold_bcs fast_hot_low slow_hot_bcs; do \
-		signoff sim benches/conditions.toml supply_step_a supply_step_b --corner $$corner --at trise=300n -j 2 --out build/conditions/step_$$corner || status=1; \
-	done; \
+	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner slow_cold --at trise=10n,30n,100n,300n -j 2 --out build/conditions/step_slow_cold || status=1; \
+	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner fast_cold_wcs,fast_cold --at trise=100n,300n -j 2 --out build/conditions/step_fast || status=1; \
+	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner tt --at trise=100n,300n -j 2 --out build/conditions/step_tt || status=1; \
+	signoff sim benches/conditions.toml supply_step_a supply_step_b --corner slow_hot,slow_cold_bcs,fast_hot_low,slow_hot_bcs --at trise=100n,300n -j 2 --out build/conditions/step_low || status=1; \
 	signoff sim benches/conditions.toml supply_step_a --corner slow_cold --at trise=10n,100n --at tstep=50p -j 2 --out build/conditions/step_fine_a || status=1; \
 	signoff sim benches/conditions.toml supply_step_b --corner fast_cold_wcs --at trise=100n,300n --at tstep=16.4p -j 2 --out build/conditions/step_fine_b || status=1; \
 	signoff sim benches/conditions.toml margin_a margin_b --corner $(CONDITION_CORNERS) --at ca=0,5,10,15 --at cb=0,5,10,15 -j 2 --out build/conditions/codes || status=1; \

@@ -243,22 +243,22 @@ README names.
        VCE reached 1.58 V at tt, and at 10 uA margin_b fell to 1.55 at
        slow_hot.
      - high
-     - Open. At the sign-off corners every row holds from 18 to 22 uA, and
-       the start-up rows and margins hold from 16 to 24 uA. At the crossing
-       corners the output swing follows IREF and the resistor corner, so
-       18 uA gives 0.546 V at slow_cold_bcs and 22 uA gives 0.929 V and an
-       output-pair VCE of 1.533 V at fast_cold_wcs (dev, doc/conditions.md).
-       The buffer's swing must stop following IREF before the README can
-       state plus or minus 10%.
-     - make conditions (iref_short, iref_steady at 16 to 24 uA)
+     - Fixed. The buffer's flat reference, which sets every tail over its
+       rsil, and its input level now come from a Widlar band-gap on the cell
+       through rppd ratios, so neither IREF nor the rppd corner moves them.
+       From 18 to 22 uA every row holds at all eight corners, with the swing
+       between 0.688 and 0.779 V and VCE at most 1.43 V (commit b47d9e6,
+       doc/conditions.md). The README states 18 to 22 uA.
+     - make conditions (iref_short, iref_steady at 18 and 22 uA)
    * - R11
      - A 10 ns supply step from 2.25 to 2.75 V at slow_cold lifted pre_n to
        pre_tail to 1.62 V.
      - high
-     - The step benches reproduce it (1.66 V at 10 ns). A slew of
-       1.67 V/us (0.5 V in 300 ns) keeps every device within its limit at
-       all eight corners, with 1.467 V at fast_cold_wcs, and 5 V/us reaches
-       1.511 V there (dev). The README states the slew limit.
+     - The step benches reproduce it (1.68 V at 10 ns on commit b47d9e6). A
+       slew of 5 V/us (0.5 V in 100 ns) keeps every device within its limit at
+       all eight corners, with 1.488 V at slow_cold, and 16.7 V/us reaches
+       1.607 V there. The README states 1.5 V/us, under the 300 ns step's
+       worst of 1.420 V (doc/conditions.md).
      - supply_step_a, supply_step_b in make conditions
    * - R12
      - Extreme bank codes move the margin, and nothing told a user which

@@ -48,12 +48,13 @@ is high. The benches use codes CA 9 and CB 15 in range A and CA 5 and CB 6 in
 range B, chosen for the worst corner's margin. The datasheet (doc/datasheet.md)
 gives the margin against the codes.
 
-IREF must stay within 18 to 22 uA, where every row holds at the sign-off
-corners. At the crossing corners the output swing follows IREF and leaves its
-0.6 to 0.9 V window at those two ends, which stands open in `signoff/pending`
-(doc/conditions.md). VDD may slew by at most 1.5 V/us: a 0.5 V step in 300 ns
-kept every device within its limit at all eight corners, and one in 100 ns took
-the buffer's output pair to 1.511 V at fast_cold_wcs (`make conditions`).
+IREF must stay within 18 to 22 uA (20 uA plus or minus 10%), where every row
+holds at all eight corners of doc/crossings.md. The buffer takes its swing and
+levels from its own band-gap, so across that range its swing moves by 1.4%
+(doc/conditions.md, `make conditions`). VDD may slew by at most 1.5 V/us: a 0.5 V step in 300 ns
+kept every device within its limit at all eight corners with 80 mV to spare,
+one in 100 ns with 12 mV, and one in 30 ns took the preamplifier's pair to
+1.607 V at slow_cold (commit b47d9e6, `make conditions`).
 
 ## Results
 
@@ -206,6 +207,5 @@ transistors' own balance to within 5.5% at every corner. Both circuit faults
 are caught (the bias diode ten times too wide by margin_b, the OTA's input
 degeneration ten times too small by loop_pm_a), and so is the layout fault.
 `signoff/pending` still lists the rule script's two rows of the drawn core,
-which signoff cannot run, and the IREF range at the crossing corners, where
-the buffer's swing follows IREF. The startup and buffer benches solve their
+which signoff cannot run. The startup and buffer benches solve their
 operating point through ngspice's transient fallback, which signoff notes.

@@ -2,8 +2,9 @@
 
 These runs find what the macro accepts beyond its nominal inputs: the
 reference current at IREF, the slew of the supply, and the bank codes. The core's
-start-up current, the loop's reference and the buffer's currents are all mirrored
-from IREF, so the output swing and the device voltages follow it. A fast rise of
+start-up current, the loop's reference and the buffer's bias currents are
+mirrored from IREF, while the buffer's swing and levels come from its own
+band-gap. A fast rise of
 VDD lifts the preamplifier's collectors before its tail settles, and the banks
 load XI and XO, so the start-up margin depends on the codes.
 
@@ -16,7 +17,9 @@ supply_step_b. The reference current is the parameter `iref` of
 
 ## Results
 
-The figures come from the working tree of 2026-12-24. The core is its merged
+The reference-current and supply-slew figures come from commit b47d9e6 and the
+bank-code figures from the working tree of 2026-12-24 before commit 412a9dd,
+whose buffer loaded XO and XI as the current one does. The core is its merged
 extraction from `make layout`, and the bias, loop and buffer are schematics, as in
 sign-off. Every command below also takes `-j 2` and an `--out` folder under
 `build/conditions`, and `$S` stands for `benches/conditions.toml`. The sign-off
@@ -25,41 +28,39 @@ fast_hot_low, slow_hot_bcs, slow_cold_bcs and fast_cold_wcs.
 
 ### Reference current
 
-margin_a, margin_b, startup_a and startup_b ran at all eight corners at each
-current. The figures are the worst over the corners, with the corner in brackets.
+These runs are of commit b47d9e6, whose buffer takes its swing, its common
+drops and its input level from an on-cell band-gap rather than from IREF. The
+ends of the stated range, 18 and 22 uA, ran at all eight corners. The figures
+are the worst over the corners, with the corner in brackets.
 
 | Command | IREF | margin_a, fund_a | margin_b | Start-up VCE, lv, settle |
 |---|---|---|---|---|
-| `signoff sim $S margin_a margin_b startup_a startup_b --corner tt,slow_hot,slow_cold,fast_cold,fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs --at iref=16u` | 16 uA | 4.84 (fast_cold), 460 ohm. margin_a did not run at fast_hot_low (operating point failed) | 2.37 (slow_hot) | 1.22 V (fast_cold_wcs), 1.225 V, 5.56 us |
-| same, `--at iref=18u` | 18 uA | 4.61 (fast_cold), 446 ohm | 2.47 (slow_hot) | 1.25 V (fast_cold_wcs), 1.225 V, 5.56 us. startup_a did not run at tt (standby operating point failed) |
-| same, `--at iref=20u` | 20 uA | 4.39 (fast_cold), 432 ohm | 2.53 (fast_cold) | 1.29 V (fast_cold_wcs), 1.225 V, 5.55 us |
-| same, `--at iref=22u` | 22 uA | 4.19 (fast_cold), 418 ohm | 2.48 (fast_cold) | 1.33 V (fast_cold_wcs), 1.225 V, 5.55 us |
-| same, `--at iref=24u` | 24 uA | 4.00 (fast_cold), 406 ohm | 2.43 (fast_cold) | 1.38 V (fast_cold_wcs), 1.225 V, 5.55 us. startup_b stopped at slow_hot_bcs ("Timestep too small" in the loop's detector npn, 0.39 us after enable) |
-| `signoff sim $S startup_a --corner tt --at iref=17.5u,17.9u,18.1u,18.5u` | 17.5 to 18.5 uA | | | 1.08 V, 1.11 V, 4.78 us, every standby point solved |
+| `signoff sim $S margin_a margin_b startup_a startup_b --corner tt,slow_hot,slow_cold,fast_cold,fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs --at iref=18u,22u` | 18 uA | 4.61 (fast_cold), 446 ohm | 2.47 (slow_hot) | 1.25 V (fast_cold), 1.225 V, 5.56 us (fast_cold_wcs) |
+| | 22 uA | 4.19 (fast_cold), 418 ohm | 2.48 (fast_cold) | 1.27 V (fast_cold), 1.225 V, 5.55 us (fast_cold_wcs) |
 
-The standby operating point of startup_a at tt failed at exactly 18 uA and solved
-at 17.5, 17.9, 18.1 and 18.5 uA, so we take it for a convergence failure of that
-one point. It still counts as a run that gave no value.
+Every operating point of these 64 runs solved, the standby point of startup_a at
+tt and 18 uA among them.
 
-steady_a and steady_b ran at 18 and 22 uA. The limits are 0.6 to 0.9 V for the
-swing, 1.5 V for VCE and 1.32 V for the lv pairs.
+steady_a and steady_b ran at the same two currents. The limits are 0.6 to 0.9 V
+for the swing, 1.5 V for VCE and 1.32 V for the lv pairs.
 
-| Command | Swing (A, B) | VCE (A, B) | lv | Duty, idd_b |
+| Command | Swing (A, B) | VCE (A, B) | lv | idd_b |
 |---|---|---|---|---|
-| `signoff sim $S steady_a steady_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=18u` | 0.633 to 0.700 V, 0.638 to 0.711 V | 1.34 V, 1.35 V (slow_cold) | 1.223 V | 49.99 to 51.66%, 5.67 mA |
-| `signoff sim $S steady_a steady_b --corner fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs --at iref=18u` | **0.546 V, 0.553 V (slow_cold_bcs)**, also 0.573 V (A, slow_hot_bcs) and 0.5999 V (A, fast_hot_low) | 1.41 V, 1.44 V (fast_cold_wcs) | 1.227 V | 49.99 to 51.31% |
-| `signoff sim $S steady_a steady_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=22u` | 0.757 to 0.846 V, 0.759 to 0.859 V | 1.43 V, 1.45 V (slow_cold) | 1.224 V | 50.00 to 52.43%, 7.17 mA |
-| `signoff sim $S steady_a steady_b --corner fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs --at iref=22u` | **0.922 V, 0.929 V (fast_cold_wcs)** | **1.519 V, 1.533 V (fast_cold_wcs)** | 1.227 V | 50.01 to 52.22% |
+| `signoff sim $S steady_a steady_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=18u,22u`, 18 uA | 0.710 to 0.744 V, 0.717 to 0.750 V | 1.40 V, 1.42 V (slow_cold) | 1.223 V | 6.39 mA |
+| same, 22 uA | 0.720 to 0.753 V, 0.725 to 0.761 V | 1.42 V, 1.43 V (slow_cold) | 1.224 V | 7.49 mA |
+| `signoff sim $S steady_a steady_b --corner fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs --at iref=18u` | 0.688 to 0.761 V, 0.698 to 0.768 V | 1.41 V, 1.43 V (fast_cold_wcs) | 1.227 V | 6.20 mA |
+| same, `--at iref=22u` | 0.703 to 0.772 V, 0.709 to 0.779 V | 1.41 V, 1.42 V (fast_cold_wcs) | 1.227 V | 7.34 mA |
 
-At the sign-off corners every row holds from 18 to 22 uA. At the crossing corners
-it does not. The output swing follows the buffer's flat reference, which is the
-mirrored IREF in a 12.5 kOhm rppd and sets every tail over its rsil, so it scales
-with IREF and with the rppd corner. At 20 uA it already sat at
-0.603 V (slow_cold_bcs) and 0.852 V (fast_cold_wcs). At 22 uA and fast_cold_wcs the
-larger swing also lifts the output pair (XQ4a and XQ4b, out_p_c to out_tail) to
-1.515 V while oscillating (A) and 1.527 V at the EN fall (B). The figures in the
-table also hold the first nanoseconds after the presets. The macro therefore
-does not yet accept plus or minus 10% on IREF at the crossing corners.
+Every row holds from 18 to 22 uA at all eight corners, so the macro accepts
+plus or minus 10% on IREF. The swing moves by 1.4% from one end to the other,
+and the corners move it by 6%. The largest VCE, 1.43 V, leaves 70 mV to its
+limit. IREF still sets the core's start-up current, the loop's reference and the
+buffer's pull-downs, which is why margin_a falls from 4.61 to 4.19 at fast_cold.
+
+With the earlier buffer, whose flat reference was the mirrored IREF in a
+12.5 kOhm rppd, the swing scaled with IREF and the rppd corner: 0.546 V at
+slow_cold_bcs and 18 uA, and 0.929 V with 1.533 V across the output pair at
+fast_cold_wcs and 22 uA (working tree of 2026-12-24 before commit 412a9dd).
 
 ### Supply slew
 
@@ -70,36 +71,34 @@ fixed, so the corner's own supply is not used, and signoff refuses such a deck
 over corners of different supplies. Each such corner therefore runs alone. The VCE and lv maxima are taken
 from 0.5 us on. The slew is 0.5 V over `trise`.
 
+These runs are of commit b47d9e6.
+
 | Command | trise (V/us) | VCE (A, B) | lv (A, B) |
 |---|---|---|---|
-| `signoff sim $S supply_step_a supply_step_b --corner slow_cold --at trise=10n,30n,100n,300n,1u` | 10 ns (50) | **1.659 V, 1.660 V** | 1.005 V, 1.006 V |
-| | 30 ns (16.7) | **1.591 V, 1.582 V** | 1.005 V, 1.006 V |
-| | 100 ns (5) | 1.498 V, 1.491 V | 1.005 V, 1.006 V |
-| | 300 ns (1.67) | 1.427 V, 1.440 V | 1.005 V, 1.006 V |
-| | 1 us (0.5) | 1.428 V, 1.438 V | 1.005 V, 1.006 V |
-| `signoff sim $S supply_step_a supply_step_b --corner fast_cold_wcs,fast_cold --at trise=100n,300n,1u` | 100 ns (5) | fast_cold_wcs 1.485 V, **1.511 V**. fast_cold 1.340 V, 1.382 V | 1.226 V, 1.227 V |
-| | 300 ns (1.67) | fast_cold_wcs 1.457 V, 1.467 V. fast_cold 1.341 V, 1.347 V | 1.226 V, 1.227 V |
-| | 1 us (0.5) | fast_cold_wcs 1.458 V, 1.466 V. fast_cold 1.342 V, 1.350 V | 1.226 V, 1.227 V |
-| `signoff sim $S supply_step_a supply_step_b --corner tt --at trise=300n` | 300 ns (1.67) | 1.318 V, 1.327 V | 1.113 V, 1.115 V |
-| same, `--corner slow_hot` | 300 ns (1.67) | 1.263 V, 1.272 V | 1.004 V, 1.007 V |
-| same, `--corner slow_cold_bcs` | 300 ns (1.67) | 1.317 V, 1.320 V | 1.001 V, 1.002 V |
-| same, `--corner fast_hot_low` | 300 ns (1.67) | 1.175 V, 1.179 V | 1.001 V, 1.003 V |
-| same, `--corner slow_hot_bcs` | 300 ns (1.67) | 1.155 V, 1.162 V | 1.001 V, 1.003 V |
+| `signoff sim $S supply_step_a supply_step_b --corner slow_cold --at trise=10n,30n,100n,300n` | 10 ns (50) | **1.683 V, 1.683 V** | 1.005 V, 1.006 V |
+| | 30 ns (16.7) | **1.607 V, 1.597 V** | 1.005 V, 1.006 V |
+| | 100 ns (5) | 1.488 V, 1.482 V | 1.005 V, 1.006 V |
+| | 300 ns (1.67) | 1.420 V, 1.414 V | 1.005 V, 1.006 V |
+| `signoff sim $S supply_step_a supply_step_b --corner fast_cold_wcs,fast_cold --at trise=100n,300n` | 100 ns (5) | fast_cold_wcs 1.443 V, 1.468 V. fast_cold 1.381 V, 1.386 V | 1.226 V, 1.227 V |
+| | 300 ns (1.67) | fast_cold_wcs 1.399 V, 1.408 V. fast_cold 1.379 V, 1.387 V | 1.226 V, 1.227 V |
+| `signoff sim $S supply_step_a supply_step_b --corner tt --at trise=100n,300n` | 100 ns (5) | 1.318 V, 1.358 V | 1.113 V, 1.115 V |
+| | 300 ns (1.67) | 1.312 V, 1.322 V | 1.113 V, 1.115 V |
+| `signoff sim $S supply_step_a supply_step_b --corner slow_hot,slow_cold_bcs,fast_hot_low,slow_hot_bcs --at trise=100n,300n` | 100 ns (5) | 1.372 V, 1.375 V (slow_cold_bcs) | 1.004 V, 1.007 V |
+| | 300 ns (1.67) | 1.372 V, 1.377 V (slow_cold_bcs) | 1.004 V, 1.007 V |
 
-The decks take 100 points a cycle. Twice as many moved the VCE maxima by
-10 mV at most:
-
-| Command | VCE at 100 points a cycle | VCE at 200 |
-|---|---|---|
-| `signoff sim $S supply_step_a --corner slow_cold --at trise=10n,100n --at tstep=50p` | 1.659 V, 1.498 V | 1.649 V, 1.498 V |
-| `signoff sim $S supply_step_b --corner fast_cold_wcs --at trise=100n,300n --at tstep=16.4p` | 1.511 V, 1.467 V | 1.513 V, 1.469 V |
+The decks take 100 points a cycle. With the earlier buffer (working tree of
+2026-12-24 before commit 412a9dd), twice as many moved the VCE maxima by 10 mV at
+most: 1.659 V against 1.649 V at slow_cold and 10 ns
+(`signoff sim $S supply_step_a --corner slow_cold --at trise=10n,100n --at tstep=50p`),
+and 1.511 V against 1.513 V at fast_cold_wcs and 100 ns
+(`signoff sim $S supply_step_b --corner fast_cold_wcs --at trise=100n,300n --at tstep=16.4p`).
+`make conditions` repeats both on the current buffer.
 
 On steps of 100 ns and shorter the highest VCE is the preamplifier pair (pre_n to
-pre_tail) within 10 ns of the rising edge. From 300 ns on the figures equal those
-of a 1 us step within 2 mV, and the output pair at the 2.75 V plateau sets most of
-them. The largest slew that keeps every
-device within its limit at all eight corners is 1.67 V/us (0.5 V in 300 ns), and
-5 V/us fails by 11 mV at fast_cold_wcs in range B.
+pre_tail) within 10 ns of the rising edge. A slew of 5 V/us (0.5 V in 100 ns)
+kept every device within its limit at all eight corners, with 12 mV to spare at
+slow_cold on a nominal run, and 16.7 V/us fails there by 107 mV. The README
+states 1.5 V/us, under the 1.67 V/us of a 300 ns step, which leaves 80 mV.
 
 ### Bank codes
 

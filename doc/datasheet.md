@@ -39,15 +39,14 @@ slow_cold (ss, 2.25 V, -40 C) and fast_cold (ff, 2.75 V, -40 C), with the
 passives and the npn at their matching corners. The crossing corners of
 doc/crossings.md pair the MOS corners with the opposite passive corners.
 
-IREF sets every current in the macro. From 18 to 22 uA every row holds at the
-sign-off corners. At the crossing corners the output swing follows IREF and the
-rppd corner, and it leaves its 0.6 to 0.9 V window at both ends (0.546 V at
-18 uA and slow_cold_bcs, 0.929 V with 1.533 V across the output pair at 22 uA and
-fast_cold_wcs). That case is open. A supply step of 0.5 V in 300 ns kept every
-device within its limit at all eight corners, and one in 100 ns took the
-buffer's output pair to 1.511 V at fast_cold_wcs. The runs are in
-doc/conditions.md (`make conditions`, working tree of 2026-12-24 before commit
-412a9dd).
+IREF sets the core's start-up current, the loop's reference and the buffer's
+bias currents. The buffer's swing, common drops and input level come from a
+band-gap on the buffer, so they follow neither IREF nor the resistor corner.
+From 18 to 22 uA every row holds at all eight corners: the swing stays between
+0.688 and 0.779 V and the largest VCE is 1.43 V (commit b47d9e6,
+doc/conditions.md, `make conditions`). VDD may slew by at most 1.5 V/us: a 0.5 V step in
+300 ns kept every device within its limit at all eight corners with 80 mV to
+spare, and one in 30 ns took the preamplifier's pair to 1.607 V at slow_cold.
 
 ## Start-up margin against the codes
 

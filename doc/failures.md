@@ -149,13 +149,21 @@ cycle, as balance_a did. Fix: 100 points a cycle when cold at the high supply.
 
 ## Operating conditions
 
-**Swing follows IREF at the crossing corners.** The buffer's tail reference is
-IREF through an rppd, so the output swing scales with IREF and the rppd corner.
+**Swing follows IREF at the crossing corners.** The buffer's tail reference was
+IREF through an rppd, so the output swing scaled with IREF and the rppd corner.
 At 18 uA the swing fell to 0.546 V (slow_cold_bcs, range A), and at 22 uA it rose
 to 0.929 V with 1.533 V across the output pair (fast_cold_wcs, range B), make
-conditions. Not mended: a swing reference that follows neither IREF nor the
-rppd sheet is not built. The item stands in signoff/pending, and the README
-states 18 to 22 uA for the sign-off corners only.
+conditions. Fix: a Widlar band-gap on the buffer (1.10 V, 1.075 to 1.121 V over the
+passive and npn corners from -40 to 125 C, fed from an ideal 60 uA in a dev sweep) sets the flat voltage
+through an rppd divider, and the input level's current is the flat voltage over
+an rppd. A matched sink takes XM1's 20 uA out of the divider's tap. Commit
+b47d9e6 swings 0.688 to 0.779 V from 18 to 22 uA at all eight corners.
+
+**Replica starved by its current limit.** With the flat voltage no longer
+falling at the bcs corner, the replica's rsil at -40 C and the bcs corner asks for
+190 uA, past the 160 uA that the loop driver's source XMP3 gave, and at 18 uA
+the replica sat 56 mV under the flat voltage at slow_cold_bcs (dev operating points). The old
+reference had hidden this by falling with IREF. Fix: XMP3 gives 240 uA.
 
 **Twin sweep into a starved mirror.** The twin's sweep first ran to 98% of the
 way to the throttle that stops the core. With the loop fault planted, the last
