@@ -17,13 +17,15 @@ XMP2 sense bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=4
 XMP4 mirror_gate bias_gate VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down mirror
 
 * Band-gap reference
-* A Widlar cell: Q3 holds vbg at its own VBE plus R2/R3 times the VBE step
-* between Q1 at 5 uA a device and Q2 at 0.32 uA a device, 16 times thinner.
-* Every figure below is a ratio of rppd resistors times vbg, so the swing, the
-* common drops and the input level follow neither IREF nor the rppd corner.
+* The band-gap cell of Widlar, "New developments in IC voltage regulators"
+* (IEEE Journal of Solid-State Circuits, 1971): Q3 holds vbg at its own VBE
+* plus R2/R3 times the VBE step between Q1 at 5 uA a device and Q2 at 0.32 uA
+* a device, 16 times thinner. The swing, the common drops and the input level
+* are vbg times ratios of like resistors, so they follow neither IREF nor the
+* resistor corner.
 XMP6 vbg bias_gate VDD VDD sg13_hv_pmos w=72u l=1u ng=1 as=24.5p ad=24.5p ps=144.7u pd=144.7u ; 60 uA feed, fades with bias_gate at EN low
 XRbg1 vbg bg_a VSS rppd w=0.5u l=71u b=0 ; 37 kOhm, Q1 at 10 uA
-XQbg1a bg_a bg_a VSS VSS npn13G2 Nx=1 ; Q1, two devices to halve the area draw
+XQbg1a bg_a bg_a VSS VSS npn13G2 Nx=1 ; Q1, two devices against the area draw
 XQbg1b bg_a bg_a VSS VSS npn13G2 Nx=1
 XRbg2 vbg bg_b VSS rppd w=0.5u l=255u b=0 ; 66 kOhm, 4.6 times R3, sets the zero TC at tt
 XQbg2a bg_b bg_a bg_e VSS npn13G2 Nx=1 ; Q2, eight devices at 2.6 uA in all

@@ -51,6 +51,14 @@ full supply, fast and hot, keeps every npn13G2 at or under 0.41 V.
 
 ## Where the margins are thin
 
+The swing and VCE paragraphs below are of commit 31b0aad, whose buffer took its
+swing from IREF through an rppd. Since commit b47d9e6 a band-gap on the buffer
+sets it, and
+`signoff sim benches/crossings.toml buffer_a buffer_b steady_a steady_b --corner fast_hot_low,slow_hot_bcs,slow_cold_bcs,fast_cold_wcs`
+on commit 44a4825 gave a swing of 0.697 to 0.774 V, an oscillating VCE of at
+most 1.42 V (fast_cold_wcs, range B) and a duty of 49.2 to 51.6% over the 20
+mismatch samples of each corner. The other figures of the table were not rerun.
+
 The output swing follows the resistor corner more than the MOS corner. With the
 best-case resistors at slow_cold_bcs, range A swings 0.603 V, just over the
 0.6 V floor, and with the worst-case ones at fast_cold_wcs, range B swings
