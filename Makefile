@@ -1,7 +1,8 @@
 # kusxo: make runs the typical benches of both ranges; make check is the CI test command
 
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# nproc obeys OMP_NUM_THREADS, which the export below sets to 1
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNERS := tt slow_hot slow_cold fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -196,3 +196,8 @@ bilinear fits extrapolate poorly to 15% from their grid and the loop still rang
 (range A, tt, dev run). Forty points a cycle in balance_a saved about 13% and
 moved the balance by up to 1.3% and the VCE by 0.5% (tt mismatch draws against
 the CI run of d7d6107), so balance_a keeps fifty.
+
+**Serial CI.** GNU nproc obeys OMP_NUM_THREADS, so once the Makefile exported it
+as 1, `JOBS ?= $(shell nproc)` gave 1 and the clean-clone CI of 1ec8a5b ran every
+bench on one core. It was stopped after 36 minutes in the balance benches. Fix:
+JOBS asks nproc without the OpenMP variables.
