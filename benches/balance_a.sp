@@ -26,6 +26,9 @@ C0X XI XO 3.5p
 .ic v(xo)={xo0} v(xi)={xi0}
 .ic v(xdut.xloop.hold)={hold0} v(xdut.xloop.out)={out0}
 .ic v(xdut.thr)={mirror0} v(xdut.xbias.gate)={mirror0}
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 
 * motional current at the overtone's series resonance, 12% under i0 and then 15% over
 * Narrower levels missed the balance of some mismatch draws (5 of 10 at 4%, 1 of 10
@@ -43,7 +46,7 @@ Vport port_i XI 0
 
 * Looser reltol keeps the run short. Against reltol=1e-4 at half the step it moved
 * the balance by 0.6% and the VCE by 0.3% (tt and fast_cold, dev runs).
-.options reltol=1e-3
+.options reltol=1e-3 gmin=1e-10
 
 * 50 points a cycle, and 100 at fast_cold, where the buffer's output pair stopped
 * the run at 50

@@ -24,6 +24,9 @@ C0S XI XO 4p
 .ic v(xo)={xo0} v(xi)={xi0}
 .ic v(xdut.xloop.hold)={hold0} v(xdut.xloop.out)={out0}
 .ic v(xdut.thr)={mirror0} v(xdut.xbias.gate)={mirror0}
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 
 * motional current at the SAW's series resonance, 8% under i0 and then 25% over
 * Some mismatch draws see the port resistance flatten above i0, so 4% either side
@@ -41,11 +44,12 @@ Vport port_i XI 0
 
 * Looser reltol keeps the run short. Against reltol=1e-4 at half the step it moved
 * the balance by 0.2% and the VCE by 0.7% (tt and fast_cold, dev runs).
-.options reltol=1e-3
+.options reltol=1e-3 gmin=1e-10
 
-* 50 points a cycle, and 70 at fast_cold, where the core stopped the earlier three-level
-* deck at 50. The step control takes nearly that many there anyway, so the margin costs little.
-.param maxstep={pick(65.5p, 65.5p, 65.5p, 46.8p)}
+* 50 points a cycle, and 80 at fast_cold, where the core's Q1 stopped the run with
+* "timestep too small" at 50 and 70 points (earlier deck; band-gap buffer, 52.4p and
+* 46.8p, and 43.7p too, dev). The step control takes nearly that many there anyway.
+.param maxstep={pick(65.5p, 65.5p, 65.5p, 40.9p)}
 .csparam supply={vdd}
 .csparam tmax={maxstep}
 .control

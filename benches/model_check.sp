@@ -14,6 +14,9 @@ Vport port_i XI 0
 .ic v(xo)={xo0} v(xi)={xi0}
 .ic v(xdut.xloop.hold)={hold0} v(xdut.xloop.out)={out0}
 .ic v(xdut.thr)={thr0} v(xdut.xbias.gate)={gate0}
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 
 .save v(xi) v(xo) i(vport) v(xdut.xloop.hold) @n.xdut.xloop.xmpthr.nsg13_hv_pmos[ids]
 .options reltol=1e-3

@@ -17,6 +17,9 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 .param toff=2u
 Vsup VS 0 {vdd}
 .ic v(xo)=0.678 v(xi)=0.669 v(xdut.xloop.hold)=0.347 v(xdut.xloop.out)=0.679
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 200 points a cycle at 100.3 MHz, about 200 cycles

@@ -15,6 +15,9 @@ steady_b: range B oscillating on the preset SAW, amplitude loop closed
 .param toff=1u
 Vsup VS 0 {vdd}
 .ic v(xo)=0.756 v(xi)=0.701 v(xdut.xloop.hold)=0.366 v(xdut.xloop.out)=0.728
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 200 points a cycle at 305.3 MHz, about 300 cycles

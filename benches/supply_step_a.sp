@@ -20,6 +20,9 @@ supply_step_a: range A oscillating on the preset crystal overtone, VDD stepped 2
 .param tdown={tup+trise+thigh} tend={tdown+trise+tlow}
 Vsup VS 0 DC {vlow} PWL(0 {vlow} {tup} {vlow} {tup+trise} {vhigh} {tdown} {vhigh} {tdown+trise} {vlow})
 .ic v(xo)=0.678 v(xi)=0.669 v(xdut.xloop.hold)=0.347 v(xdut.xloop.out)=0.679
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 .save v(xi) v(xo) v(vdd) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 100 points a cycle at 100.3 MHz; twice as many moved VCE by 10 mV at most

@@ -18,6 +18,9 @@ supply_step_b: range B oscillating on the preset SAW, VDD stepped 2.25 to 2.75 V
 .param tdown={tup+trise+thigh} tend={tdown+trise+tlow}
 Vsup VS 0 DC {vlow} PWL(0 {vlow} {tup} {vlow} {tup+trise} {vhigh} {tdown} {vhigh} {tdown+trise} {vlow})
 .ic v(xo)=0.756 v(xi)=0.701 v(xdut.xloop.hold)=0.366 v(xdut.xloop.out)=0.728
+* Starting guess for the buffer's band-gap. With the nodes above held, Newton
+* from zero missed its operating point at one mismatch draw of balance_a (tt).
+.nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 .save v(xi) v(xo) v(vdd) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
 * 100 points a cycle at 305.3 MHz; twice as many moved VCE by 10 mV at most

@@ -165,6 +165,20 @@ falling at the bcs corner, the replica's rsil at -40 C and the bcs corner asks f
 the replica sat 56 mV under the flat voltage at slow_cold_bcs (dev operating points). The old
 reference had hidden this by falling with IREF. Fix: XMP3 gives 240 uA.
 
+**Balance runs that stop.** The band-gap's eleven npn devices changed every
+mismatch draw, and the clean-clone CI of 02e55a5 lost two balance runs: the
+operating point of balance_a's tt sample 2 (every gmin and source step failed,
+with the core Q1's thermal node at NaN) and balance_b at fast_cold ("timestep too
+small" in the core's Q1 at 1.34 us, 70 points a cycle). Fix: the decks with held
+nodes start the band-gap from a nodeset, the balance decks take gmin 1e-10
+(80 pA at 0.8 V, against 0.32 uA in the band-gap's smallest device), and
+balance_b takes 80 points a cycle at fast_cold. Against the same draws in dev
+runs, balance_b stopped at fast_cold at 43.7p and 52.4p steps and ran at 40.9p,
+and gmin alone let tt sample 10 of balance_b, which also failed, solve. Not
+mended: at fast_cold, 6 of 10 mismatch draws of balance_b at 40.9p, before gmin, stopped in the core's
+Q1 after the step to the upper level. CI runs the mismatch draws at tt only, so
+no row depends on them, but the stop is a weakness of that deck, not a pass.
+
 **Twin sweep into a starved mirror.** The twin's sweep first ran to 98% of the
 way to the throttle that stops the core. With the loop fault planted, the last
 step at 125 C on the fast process failed its operating point, and the fault run
