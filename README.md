@@ -58,7 +58,7 @@ one in 100 ns with 12 mV, and one in 30 ns took the preamplifier's pair to
 
 ## Results
 
-Every figure below comes from the CI run of commit d7d6107 on a clean clone
+Every figure below comes from the CI run of commit 6b49f0c on a clean clone
 (`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
 SIGNOFF PASS for `signoff/kusxo.toml` and SIGNOFF OPEN for
 `signoff/kusxo_core.toml`, whose two open rows stand in `signoff/pending`. In `signoff/kusxo.toml`
@@ -73,32 +73,32 @@ figure over the four corners is given, with the range over the corners in bracke
 | margin_b | range B margin at 304 MHz | at least 2 | 2.53 (2.53 to 2.85) | fast_cold |
 | margin_a | range A margin at 100 MHz | at least 3 | 4.39 (4.39 to 5.91) | fast_cold |
 | fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 432 ohm (432 to 521) | fast_cold |
-| osc_a_tt, osc_a | range A runs on the overtone (mode check) | within 1000 ppm | 962 ppm (-307 to 962) | slow_hot |
-| osc_b_tt, osc_b | range B runs on the SAW mode (mode check) | within 1000 ppm | -249 to 20 ppm | slow_cold |
-| swing_a | range A output swing, each side | 0.6 to 0.9 V | 0.695 to 0.773 V | fast_cold |
-| swing_b | range B output swing, each side | 0.6 to 0.9 V | 0.699 to 0.785 V | fast_cold |
-| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.2 to 50.9% | slow_hot |
-| duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.3 to 51.8% | fast_cold |
-| vce_startup_a/b | npn VCE, power-up and enable | at most 1.5 V | 1.23 V (A), 1.17 V (B) | slow_cold |
-| vce_steady_a/b | npn VCE, oscillating and at disable | at most 1.5 V | 1.39 V (A), 1.40 V (B) | slow_cold |
+| osc_a_tt, osc_a | range A runs on the overtone (mode check) | within 1000 ppm | 960 ppm (-307 to 960) | slow_hot |
+| osc_b_tt, osc_b | range B runs on the SAW mode (mode check) | within 1000 ppm | -251 to 20 ppm | slow_cold |
+| swing_a | range A output swing, each side | 0.6 to 0.9 V | 0.716 to 0.749 V | slow_cold, fast_cold |
+| swing_b | range B output swing, each side | 0.6 to 0.9 V | 0.721 to 0.756 V | slow_cold, fast_cold |
+| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.2 to 50.5% | slow_hot |
+| duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.2 to 51.6% | fast_cold |
+| vce_startup_a/b | npn VCE, power-up and enable | at most 1.5 V | 1.26 V (A), 1.20 V (B) | fast_cold, slow_cold |
+| vce_steady_a/b | npn VCE, oscillating and at disable | at most 1.5 V | 1.40 V (A), 1.42 V (B) | slow_cold |
 | lv_startup_a/b | sg13_lv terminal pairs, power-up and enable | at most 1.32 V | 1.221 V | fast_cold |
 | lv_steady_a/b | sg13_lv terminal pairs, oscillating and at disable | at most 1.32 V | 1.224 V | fast_cold |
-| vce_loop_a/b | npn VCE at the closed-loop balance, 10 samples at tt | at most 1.5 V | 1.32 V (A), 1.33 V (B) | tt |
-| vce_balance_a/b | npn VCE at the closed-loop balance, nominal | at most 1.5 V | 1.38 V (A), 1.38 V (B) | slow_cold |
-| idd_b | range B supply current, loop settled | at most 20 mA | 6.43 mA | tt |
+| vce_loop_a/b | npn VCE at the closed-loop balance, 10 samples at tt | at most 1.5 V | 1.31 V (A), 1.32 V (B) | tt |
+| vce_balance_a/b | npn VCE at the closed-loop balance, nominal | at most 1.5 V | 1.38 V (A), 1.39 V (B) | fast_cold |
+| idd_b | range B supply current, loop settled | at most 20 mA | 6.53 mA | tt |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold |
-| tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 76.6 deg (76.6 to 95.3) | slow_hot |
-| loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 58.4 deg (58.4 to 128.5) | fast_cold |
-| loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 84.9 deg (84.9 to 132.3) | fast_cold |
-| agree_a/b | model amplitude against the transistors' balance | at most 15% | 1.00% (A), 5.48% (B) | slow_cold, slow_hot |
-| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.0092 ppm | slow_hot |
+| tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 73.7 deg (73.7 to 77.6) | slow_hot |
+| loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 59.7 deg (59.7 to 127.9) | fast_cold |
+| loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 85.0 deg (85.0 to 132.2) | fast_cold |
+| agree_a/b | model amplitude against the transistors' balance | at most 15% | 1.03% (A), 5.36% (B) | slow_cold, slow_hot |
+| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.0100 ppm | slow_hot |
 | jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | 0.130 ps | slow_hot |
-| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.037 ppm | fast_cold |
+| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.034 ppm | fast_cold |
 
 The osc rows check that the oscillator runs on the wanted mode. A transient's
 zero crossings are no precision measure of frequency (steady_b at tt moved by
 314 ppm between 200 and 800 points a cycle), so they are not a frequency
-accuracy. Range A's 962 ppm at slow_hot sits within 4% of that bar. Pushing
+accuracy. Range A's 960 ppm at slow_hot sits within 4% of that bar. Pushing
 and pulling come from the model, which takes the load capacitance from AC runs
 of the cut loop. The datasheet (doc/datasheet.md) gives every figure with its
 view, the model's figures at each corner, and the plots.
@@ -165,31 +165,32 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 1376 s of wall time on 8 cores and 123.2 CPU minutes
-(121.9 user, 1.3 system). That misses the budget of 120 on a 2-core machine by
-3.2 minutes, and it stands in `signoff/pending`. The envelope model added about
-29 minutes of ngspice time, and the planted loop fault reruns model_a at every
-corner, which costs about as much again as model_a's 807 s. The ngspice analysis time of each bench, as the
-CI log prints it:
+The same CI run took 1310 s of wall time on 8 cores and 126.2 CPU minutes
+(124.7 user, 1.4 system). That misses the budget of 120 on a 2-core machine by
+6.2 minutes, and it stands in `signoff/pending`. Dropping the buffer from the
+model's level runs cut model_a and model_b from 1739 s to 1256 s of ngspice time
+against the CI run of d7d6107, but the buffer's band-gap (eleven more npn
+devices in every whole-macro run), gmin 1e-10 and 80 points a cycle at fast_cold
+in the balance decks added more: the balance benches went from 2649 s to 3281 s.
+The ngspice analysis time of each bench, as the CI log prints it:
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| model_a | 4 | 807 |
-| model_b | 4 | 932 |
-| balance_a | 14 | 1269 |
-| balance_b | 14 | 1380 |
-| buffer_a | 80 | 113 |
-| buffer_b | 80 | 141 |
-| margin_a, margin_b | 8 | 7 |
-| startup_a, startup_b | 8 | 73 |
-| steady_a | 4 | 418 |
-| steady_b | 4 | 626 |
-| tailloop | 4 | 2 |
-| core_b (kusxo_core.toml) | 4 | 2 |
+| model_a | 4 | 581 |
+| model_b | 4 | 676 |
+| balance_a | 14 | 1578 |
+| balance_b | 14 | 1703 |
+| buffer_a | 80 | 171 |
+| buffer_b | 80 | 218 |
+| margin_a, margin_b | 8 | 11 |
+| startup_a, startup_b | 8 | 88 |
+| steady_a | 4 | 482 |
+| steady_b | 4 | 701 |
+| tailloop | 4 | 4 |
 
-Most of the model's time is its closed-loop check run and its two cut-loop
-level runs, each with the buffer in place. Dropping the buffer from the level
-runs, where it only loads the pins, is the next cut.
+The balance benches are now the largest cost. Their ten mismatch draws a range
+at tt hold two levels each; a cheaper band-gap (fewer npn devices in Q2) and
+shorter holds for the draws are the next cuts, and neither was tried.
 
 The balance benches hold two levels around each corner's preset balance, 3 us
 each in range A (its loop rings for about 2 us after a step) and 0.5 and 2 us in
@@ -200,8 +201,10 @@ steady_b at slow_cold from 658 s to 165 s.
 
 ## Status
 
-Every row of the specification is measured, and every locked row is met.
-The CI run misses its CPU budget by 3.2 minutes. The
+Every row of the specification is measured, and every locked row is met. The
+margin, start-up and steady benches also hold at 18 and 22 uA at all eight
+corners of doc/crossings.md (doc/conditions.md, outside CI).
+The CI run misses its CPU budget by 6.2 minutes. The
 core is drawn and extracted, and the envelope model agrees with the
 transistors' own balance to within 5.5% at every corner. Both circuit faults
 are caught (the bias diode ten times too wide by margin_b, the OTA's input
@@ -209,3 +212,5 @@ degeneration ten times too small by loop_pm_a), and so is the layout fault.
 `signoff/pending` still lists the rule script's two rows of the drawn core,
 which signoff cannot run. The startup and buffer benches solve their
 operating point through ngspice's transient fallback, which signoff notes.
+At fast_cold, mismatch draws of balance_b can stop in the core's Q1 after the
+step to the upper level (doc/failures.md); CI runs the draws at tt only.

@@ -81,7 +81,7 @@ range A and CA 5 and CB 6 in range B.
 
 ## Results
 
-Every figure below comes from the CI run of commit d7d6107 on a clean clone
+Every figure below comes from the CI run of commit 6b49f0c on a clean clone
 (`.ci/run`), whose spec/values.csv and raw files also made the plots. The
 whole-macro benches simulate the core from its extracted layout and the bias,
 loop and buffer from their schematics, so their view is marked "mixed". signoff
@@ -95,26 +95,26 @@ four sign-off corners, with the range over the corners in brackets.
 | core_margin_b | range B margin of the core alone | at least 2 | 2.58 (2.58 to 2.87) | fast_cold | extracted |
 | margin_a | range A margin at 100 MHz | at least 3 | 4.39 (4.39 to 5.91) | fast_cold | mixed |
 | fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 432 ohm (432 to 521) | fast_cold | mixed |
-| swing_a | output swing, each side | 0.6 to 0.9 V | 0.695 to 0.773 V | fast_cold | mixed |
-| swing_b | output swing, each side | 0.6 to 0.9 V | 0.699 to 0.785 V | fast_cold | mixed |
-| duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.2 to 50.9% | | schematic buffer |
-| duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.3 to 51.8% | | schematic buffer |
-| vce_startup_a/b | npn VCE at power-up and enable | at most 1.5 V | 1.23 V (A), 1.17 V (B) | slow_cold | mixed |
-| vce_steady_a/b | npn VCE oscillating and at disable | at most 1.5 V | 1.39 V (A), 1.40 V (B) | slow_cold | mixed |
-| vce_balance_a/b | npn VCE at the closed-loop balance | at most 1.5 V | 1.38 V (A), 1.38 V (B) | slow_cold | mixed |
-| vce_loop_a/b | the same, 10 mismatch samples at tt | at most 1.5 V | 1.32 V (A), 1.33 V (B) | tt | mixed |
+| swing_a | output swing, each side | 0.6 to 0.9 V | 0.716 to 0.749 V | slow_cold, fast_cold | mixed |
+| swing_b | output swing, each side | 0.6 to 0.9 V | 0.721 to 0.756 V | slow_cold, fast_cold | mixed |
+| duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.2 to 50.5% | slow_hot | schematic buffer |
+| duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.2 to 51.6% | slow_hot, fast_cold | schematic buffer |
+| vce_startup_a/b | npn VCE at power-up and enable | at most 1.5 V | 1.26 V (A), 1.20 V (B) | fast_cold, slow_cold | mixed |
+| vce_steady_a/b | npn VCE oscillating and at disable | at most 1.5 V | 1.40 V (A), 1.42 V (B) | slow_cold | mixed |
+| vce_balance_a/b | npn VCE at the closed-loop balance | at most 1.5 V | 1.38 V (A), 1.39 V (B) | fast_cold | mixed |
+| vce_loop_a/b | the same, 10 mismatch samples at tt | at most 1.5 V | 1.31 V (A), 1.32 V (B) | tt | mixed |
 | lv_startup_a/b, lv_steady_a/b | sg13_lv terminal pairs | at most 1.32 V | 1.224 V | fast_cold | mixed |
-| idd_b | range B supply current, loop settled | at most 20 mA | 6.43 mA | tt | mixed |
+| idd_b | range B supply current, loop settled | at most 20 mA | 6.53 mA | tt | mixed |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold | mixed |
-| osc_a, osc_b | runs on the wanted mode | within 1000 ppm | 962 ppm (A), -249 ppm (B) | slow_hot, slow_cold | mixed |
-| tail_loop_pm | buffer's tail-replica loop | at least 45 deg | 76.6 deg | slow_hot | schematic |
-| loop_pm_a | amplitude loop phase margin, range A | at least 45 deg | 58.4 deg (58.4 to 128.5) | fast_cold | model |
-| loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 84.9 deg (84.9 to 132.3) | fast_cold | model |
-| agree_a | model amplitude against the transistors | at most 15% | 1.00% (0.16 to 1.00) | slow_cold | model, mixed |
-| agree_b | model amplitude against the transistors | at most 15% | 5.48% (0.18 to 5.48) | slow_hot | model, mixed |
-| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.0092 ppm | slow_hot | model |
+| osc_a, osc_b | runs on the wanted mode | within 1000 ppm | 960 ppm (A), -251 ppm (B) | slow_hot, slow_cold | mixed |
+| tail_loop_pm | buffer's tail-replica loop | at least 45 deg | 73.7 deg | slow_hot | schematic |
+| loop_pm_a | amplitude loop phase margin, range A | at least 45 deg | 59.7 deg (59.7 to 127.9) | fast_cold | model |
+| loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 85.0 deg (85.0 to 132.2) | fast_cold | model |
+| agree_a | model amplitude against the transistors | at most 15% | 1.03% (0.24 to 1.03) | slow_cold | model, mixed |
+| agree_b | model amplitude against the transistors | at most 15% | 5.36% (0.16 to 5.36) | slow_hot | model, mixed |
+| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.0100 ppm | slow_hot | model |
 | jitter_a (stretch) | rms jitter, 12 kHz to 20 MHz, estimate | under 0.5 ps | 0.130 ps (0.091 to 0.130) | slow_hot | model |
-| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.037 ppm | fast_cold | model |
+| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.034 ppm | fast_cold | model |
 
 The osc rows only check the mode. A transient's zero crossings are no
 frequency measure (steady_b moved by 314 ppm between 200 and 800 points a
@@ -125,7 +125,10 @@ cycle), which is why the model gives pushing and pulling from the load.
 `kusxo/model.py` cuts the amplitude loop at THR and simulates the blocks at the
 corner that signoff sets. Two runs hold the motional current at two levels for
 each of two throttle currents, and give the port resistance, the hold level of
-the crest detector and the core current on that grid. Operating points and AC
+the crest detector and the core current on that grid. These level runs carry only the
+buffer's load on the pins (its bias diode and input couplings, in
+benches/model_buffer_load.inc), which moved the port resistance by 0.01% (dev
+run); the check runs below simulate the whole macro, buffer included. Operating points and AC
 runs of the cut loop give the OTA's static transfer and its response, the
 detector's pole and the main legs' RC. The balance is where the port resistance
 equals -R1 and the loop returns the throttle current it was given. Around it
@@ -141,24 +144,24 @@ equation 8). At the balance the large-signal reactance gives C. For pushing and
 pulling over temperature the model uses the small-signal twin of the balance,
 the operating point whose smaller core current gives a small-signal port
 resistance of -R1, at 2.25 and 2.75 V and at -40 and 125 C. At tt in range A the
-twin's pulling read 62.54 ppm against 62.46 ppm from the balance itself (dev
-run). Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+twin's pulling read 62.54 ppm against 62.52 ppm from the balance itself (CI run
+of 6b49f0c). Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
 the small-signal margin, so it is a lower bound.
 
 | Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
 |---|---|---|---|---|---|---|---|---|
-| motional current, model (mA) | 2.125 | 2.568 | 2.269 | 1.750 | 7.323 | 8.064 | 7.365 | 6.505 |
-| motional current, transistors (mA) | 2.143 | 2.572 | 2.292 | 1.743 | 7.522 | 8.531 | 7.672 | 6.517 |
-| XO swing at the balance (V peak) | 0.211 | 0.235 | 0.210 | 0.192 | 0.250 | 0.262 | 0.242 | 0.237 |
-| throttle current (uA) | 42.5 | 37.4 | 39.7 | 47.3 | 70.8 | 46.7 | 60.2 | 92.5 |
-| loop gain at low frequency (dB) | 27.0 | 22.3 | 27.1 | 30.4 | 12.9 | 8.0 | 12.3 | 16.3 |
-| unity-gain frequency (kHz) | 195 | 67 | 154 | 332 | 119 | 27 | 92 | 240 |
-| phase margin (deg) | 83.8 | 128.5 | 93.2 | 58.4 | 108.2 | 132.3 | 112.2 | 84.9 |
-| envelope pole (Hz) | 710 | 737 | 665 | 721 | 8724 | 8299 | 8918 | 8857 |
-| settling to 2% (us) | 74 | 98 | 75 | 58 | 20 | 27 | 20 | 17 |
-| pulling above fs (ppm) | 62.5 | 58.6 | 58.8 | 67.2 | 157.0 | 149.5 | 150.4 | 165.9 |
+| motional current, model (mA) | 2.123 | 2.566 | 2.267 | 1.759 | 7.319 | 8.063 | 7.349 | 6.506 |
+| motional current, transistors (mA) | 2.143 | 2.572 | 2.291 | 1.746 | 7.517 | 8.520 | 7.669 | 6.516 |
+| XO swing at the balance (V peak) | 0.211 | 0.236 | 0.210 | 0.192 | 0.250 | 0.262 | 0.242 | 0.236 |
+| throttle current (uA) | 42.5 | 37.4 | 39.7 | 47.2 | 70.9 | 46.8 | 60.2 | 92.2 |
+| loop gain at low frequency (dB) | 27.0 | 22.4 | 26.8 | 30.1 | 12.9 | 8.0 | 12.4 | 16.3 |
+| unity-gain frequency (kHz) | 196 | 68 | 157 | 327 | 120 | 27 | 94 | 239 |
+| phase margin (deg) | 83.6 | 127.9 | 92.2 | 59.7 | 108.0 | 132.2 | 111.6 | 85.0 |
+| envelope pole (Hz) | 707 | 713 | 686 | 731 | 8742 | 8320 | 8934 | 8868 |
+| settling to 2% (us) | 74 | 100 | 76 | 59 | 20 | 27 | 20 | 17 |
+| pulling above fs (ppm) | 62.5 | 58.7 | 58.8 | 67.0 | 157.2 | 149.7 | 150.6 | 165.6 |
 | small-signal margin | 5.63 | 5.76 | 5.90 | 4.40 | 2.77 | 2.53 | 2.83 | 2.53 |
-| start-up from thermal noise (us) | 705 | 689 | 675 | 956 | 131 | 151 | 127 | 151 |
+| start-up from thermal noise (us) | 705 | 689 | 675 | 957 | 131 | 151 | 127 | 151 |
 
 The settling time is that of the closed loop's response to a step at its
 reference. Its slow part is the envelope, so range A settles in tens of
@@ -181,7 +184,7 @@ rppd and rsil resistor makes noise.
 
 ## Plots
 
-Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit d7d6107. The
+Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit 6b49f0c. The
 layout plot comes from layout/kusxo_core.py.
 
 ![Port resistance against frequency](port_resistance.png)
@@ -198,8 +201,9 @@ layout plot comes from layout/kusxo_core.py.
 
 ## Open items
 
-- IREF at 18 and 22 uA at the crossing corners, where the buffer's swing leaves
-  its window (above).
+- The CI run of 6b49f0c took 126.2 CPU minutes against the budget of 120.
+- At fast_cold, mismatch draws of balance_b can stop in the core's Q1 after the
+  step to the upper level (doc/failures.md); CI runs the draws at tt only.
 - The rule script's two rows of the drawn core (LU.b tie distance and metal
   spacing), which signoff cannot run in its analog kind. `make rules` runs them
   in CI, and they read 7.0 um and no violations.

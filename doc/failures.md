@@ -211,6 +211,12 @@ bilinear fits extrapolate poorly to 15% from their grid and the loop still rang
 moved the balance by up to 1.3% and the VCE by 0.5% (tt mismatch draws against
 the CI run of d7d6107), so balance_a keeps fifty.
 
+The CI run of 6b49f0c, with the level runs cut and the band-gap buffer, took
+126.2 CPU minutes: model_a and model_b fell from 1739 s to 1256 s of ngspice
+time, and the balance benches rose from 2649 s to 3281 s (the band-gap's eleven
+npn devices, gmin 1e-10 and 80 points a cycle at fast_cold in range B). Not
+mended; it stands in signoff/pending.
+
 **Serial CI.** GNU nproc obeys OMP_NUM_THREADS, so once the Makefile exported it
 as 1, `JOBS ?= $(shell nproc)` gave 1 and the clean-clone CI of 1ec8a5b ran every
 bench on one core. It was stopped after 36 minutes in the balance benches. Fix:
