@@ -188,9 +188,11 @@ The ngspice analysis time of each bench, as the CI log prints it:
 | steady_b | 4 | 701 |
 | tailloop | 4 | 4 |
 
-The balance benches are now the largest cost. Their ten mismatch draws a range
-at tt hold two levels each; a cheaper band-gap (fewer npn devices in Q2) and
-shorter holds for the draws are the next cuts, and neither was tried.
+The balance benches are now the largest cost. One balance_a run at tt took
+84.5 s as committed, 79.8 s without gmin, 72.7 s with five fewer npn devices in
+the band-gap and 58.9 s with the earlier buffer (dev runs, doc/failures.md).
+Shorter holds for the ten mismatch draws a range and a cheaper band-gap are the
+next cuts.
 
 The balance benches hold two levels around each corner's preset balance, 3 us
 each in range A (its loop rings for about 2 us after a step) and 0.5 and 2 us in
