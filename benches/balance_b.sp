@@ -44,11 +44,14 @@ Vport port_i XI 0
 
 * Looser reltol keeps the run short. Against reltol=1e-4 at half the step it moved
 * the balance by 0.2% and the VCE by 0.7% (tt and fast_cold, dev runs).
+* gmin 1e-10 (80 pA at 0.8 V, under 0.1% of the band-gap's smallest device
+* current) let the operating points of two tt mismatch draws solve (dev).
 .options reltol=1e-3 gmin=1e-10
 
-* 50 points a cycle, and 80 at fast_cold, where the core's Q1 stopped the run with
-* "timestep too small" at 50 and 70 points (earlier deck; band-gap buffer, 52.4p and
-* 46.8p, and 43.7p too, dev). The step control takes nearly that many there anyway.
+* 50 points a cycle, and 80 at fast_cold. There the core's Q1 stopped the run with
+* "timestep too small" at 50 points in an earlier deck, and with the band-gap buffer
+* at 62, 70 and 75 points (52.4, 46.8 and 43.7 ps, dev). The step control takes
+* nearly that many there anyway.
 .param maxstep={pick(65.5p, 65.5p, 65.5p, 40.9p)}
 .csparam supply={vdd}
 .csparam tmax={maxstep}

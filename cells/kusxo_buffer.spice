@@ -27,7 +27,7 @@ XMP6 vbg bias_gate VDD VDD sg13_hv_pmos w=72u l=1u ng=1 as=24.5p ad=24.5p ps=144
 XRbg1 vbg bg_a VSS rppd w=0.5u l=71u b=0 ; 37 kOhm, Q1 at 10 uA
 XQbg1a bg_a bg_a VSS VSS npn13G2 Nx=1 ; Q1, two devices against the area draw
 XQbg1b bg_a bg_a VSS VSS npn13G2 Nx=1
-XRbg2 vbg bg_b VSS rppd w=0.5u l=255u b=0 ; 66 kOhm, 4.6 times R3, sets the zero TC at tt
+XRbg2 vbg bg_b VSS rppd w=0.5u l=255u b=0 ; 133 kOhm, 4.6 times R3, sets the zero TC at tt
 XQbg2a bg_b bg_a bg_e VSS npn13G2 Nx=1 ; Q2, eight devices at 2.6 uA in all
 XQbg2b bg_b bg_a bg_e VSS npn13G2 Nx=1
 XQbg2c bg_b bg_a bg_e VSS npn13G2 Nx=1
@@ -41,8 +41,8 @@ XQbg3 vbg bg_b VSS VSS npn13G2 Nx=1 ; Q3, takes the rest of the feed, about 27 u
 XCbg vbg VSS cap_cmim w=26u l=26u ; 1 pF, holds vbg against the feed's ripple
 
 * Flat reference
-* The divider takes 0.27 V from vbg. XM1's 20 uA would raise the tap by 0.2 V
-* through its 10 kOhm, so a matched sink takes it out again.
+* The divider takes 0.27 V from vbg. XM1's 20 uA would raise the tap by 0.19 V
+* through its 9.4 kOhm source, so a matched sink takes it out again.
 XRdiv vbg flat VSS rppd w=0.5u l=80u b=0 ; 41.6 kOhm
 XRflat flat VSS VSS rppd w=0.5u l=23.5u b=0 ; 12.2 kOhm, 0.27 V from a 9.4 kOhm source
 XM1 flat_gate flat_gate flat VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 20 uA, gm/ID 12, matched to XM2
