@@ -167,7 +167,10 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 The same CI run took 1310 s of wall time on 8 cores and 126.2 CPU minutes
 (124.7 user, 1.4 system). That misses the budget of 120 on a 2-core machine by
-6.2 minutes, and it stands in `signoff/pending`. Dropping the buffer from the
+6.2 minutes, and it stands in `signoff/pending`. A later CI run of 060093f,
+whose circuit and benches differ only in comments, took 1246 s and 121.5 CPU
+minutes (120.2 user, 1.3 system), 6065 s of it in ngspice, and ended with the
+same verdicts. Dropping the buffer from the
 model's level runs cut model_a and model_b from 1739 s to 1256 s of ngspice time
 against the CI run of d7d6107, but the buffer's band-gap (eleven more npn
 devices in every whole-macro run), gmin 1e-10 and 80 points a cycle at fast_cold

@@ -214,8 +214,9 @@ the CI run of d7d6107), so balance_a keeps fifty.
 The CI run of 6b49f0c, with the level runs cut and the band-gap buffer, took
 126.2 CPU minutes: model_a and model_b fell from 1739 s to 1256 s of ngspice
 time, and the balance benches rose from 2649 s to 3281 s (the band-gap's eleven
-npn devices, gmin 1e-10 and 80 points a cycle at fast_cold in range B). Not
-mended; it stands in signoff/pending. One balance_a run at tt, nominal, one core
+npn devices, gmin 1e-10 and 80 points a cycle at fast_cold in range B). The CI run of
+060093f, the same circuit, took 121.5. Not mended; it stands in signoff/pending.
+One balance_a run at tt, nominal, one core
 each (dev runs of f7c72eb): 84.5 s as committed, 79.8 s without gmin, 72.7 s
 with the band-gap cut to one Q1 and four Q2 devices (the same current density
 ratio), and 58.9 s with the buffer of 835bc07. The band-gap's cost is thus more
