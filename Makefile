@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup typical blocks crossings conditions gmid probes probes-check layout rules klvs test signoff check clean plots
+.PHONY: all setup typical blocks closed crossings conditions gmid probes probes-check layout rules klvs test signoff check clean plots
 
 all: typical
 
@@ -27,6 +27,10 @@ typical: setup probes-check layout
 # Loop block benches at tt, outside CI
 blocks: setup
 	signoff sim benches/blocks.toml loop_step loop_standby loop_closed loop_ota_ac --corner tt -j $(JOBS) --out build/blocks
+
+# The model's pushing and pulling against closed-loop pairs at tt, outside CI
+closed: setup layout
+	signoff sim benches/model_closed.toml model_closed_a --corner tt -j 1 --samples 0 --out build/closed
 
 # Datasheet plots from one sign-off run, outside CI
 RUN ?= build/signoff/kusxo

@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kusxo import balance, jitter, kit, loopgain, measure, rawfile
+from kusxo import jitter, kit, loopgain, measure, rawfile
 from kusxo.measure import MeasureError
 from kusxo.rawfile import RawFileError
 
@@ -225,8 +225,8 @@ class Range:
     level_time: float
     window: float
     check_time: tuple
-    sweep_count: int = 8
     points: int = 50
+    frequency_conditions: bool = False
 
 
 # Starting points are the closed-loop balances of the CI run of 777ed13
@@ -243,6 +243,7 @@ RANGES = {
         },
         amplitude_step=0.06, throttle_step=1.0e-6,
         level_time=1.5e-6, window=0.3e-6, check_time=(2.2e-6, 2.2e-6),
+        frequency_conditions=True,
     ),
     "b": Range(
         name="b", f0=305.28e6, r1=10.9, l1=90.6e-6, c1=3.0e-15,
@@ -288,15 +289,34 @@ class Bench:
     def read(self, name):
         return rawfile.read(self.folder / name)
 
+    def prepare(self):
+        """The cut top cells and the loop cut at the OTA's detector input, for the block runs."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "open.spice").write_text(top_cell())
+        (self.folder / "open_levels.spice").write_text(top_cell(buffer=False))
+        self.loop_netlist = loopgain.split(self.netlist, "kusxo_loop", "Xm1", "hold", "hold_gate")
 
-def open_top(buffer=True):
-    """The top cell with the loop's THR and the bias block's core output on their own nets.
+    def condition(self, name, supply, temperature):
+        """The same corner at another supply and temperature, in a folder of its own."""
+        header, temperatures = re.subn(r"(?im)^\.temp\s+\S+$", f".temp {temperature:g}", self.header)
+        header, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+$", f".param vdd={supply:g}", header)
+        if temperatures != 1 or supplies != 1:
+            raise ModelError(f"the corner's header holds {temperatures} .temp and {supplies} vdd lines, not one each")
+        other = Bench(self.folder / name, header, self.netlist, self.corner, temperature, supply)
+        other.netlist_path = self.netlist_path
+        other.prepare()
+        return other
+
+
+def top_cell(cut=True, buffer=True):
+    """The top cell, cut at the loop's THR and the bias block's core output, or closed as built.
 
     Without buffer, the buffer instance gives way to its load on the macro.
     """
     text = (ROOT / "cells" / "kusxo.spice").read_text()
-    text = loopgain.split(text, "kusxo", "XLOOP", "THR", "THR_LOOP")
-    text = loopgain.split(text, "kusxo", "XBIAS", "XO", "ICORE_OUT")
+    if cut:
+        text = loopgain.split(text, "kusxo", "XLOOP", "THR", "THR_LOOP")
+        text = loopgain.split(text, "kusxo", "XBIAS", "XO", "ICORE_OUT")
     if not buffer:
         load = (ROOT / "benches" / "model_buffer_load.inc").read_text()
         text, count = re.subn(r"(?im)^XBUF\b.*$", lambda _: load.rstrip("\n"), text)
@@ -314,31 +334,35 @@ def level_run(bench, spec, throttle, amplitudes, presets, index):
     tupper = math.ceil(spec.level_time * spec.f0) / spec.f0
     tstep = 1 / (spec.f0 * points(bench, spec, buffer=False))
     lines = [
-        f".param throttle={throttle:.6g} lower={amplitudes[0]:.6g} upper={amplitudes[1]:.6g}",
-        f".param tupper={tupper:.6g} xo0={presets[0]:.6g} xi0={presets[1]:.6g}",
-        f".csparam tstep={tstep:.6g}",
-        f".csparam tstop={2 * tupper:.6g}",
+        f".param throttle={throttle:.9g} lower={amplitudes[0]:.9g} upper={amplitudes[1]:.9g}",
+        f".param tupper={tupper:.12g} xo0={presets[0]:.6g} xi0={presets[1]:.6g}",
+        f".csparam tstep={tstep:.9g}",
+        f".csparam tstop={2 * tupper:.12g}",
     ]
     bench.run("model_levels.sp", setting(spec, lines), name=f"levels_{index}")
     raw = bench.folder / f"levels_{index}.raw"
     (bench.folder / "levels.raw").replace(raw)
-    plot = rawfile.read(raw)
+    return level_rows(rawfile.read(raw), spec, throttle, tupper)
+
+
+def level_rows(plot, spec, throttle, tupper):
+    """Port figures and mean levels over the last window of each level of a level run."""
+    port = plot["v(xi)"] - plot["v(xo)"]
     rows = []
     for stop in (tupper, 2 * tupper):
+        amplitude, impedance = port_figures(plot.scale, port, plot["i(vport)"], spec.f0,
+                                            stop - spec.window, stop)
         span = measure.window(plot.scale, stop - spec.window, stop)
         t = plot.scale[span]
-        port = plot["v(xi)"][span] - plot["v(xo)"][span]
-        resistance, amplitude = balance.level_figures(t, port, plot["i(vport)"][span])
         rows.append(dict(
-            amplitude=amplitude, throttle=throttle, resistance=resistance,
-            reactance=-2 * measure.mean(t, port * np.sin(2 * np.pi * spec.f0 * t)) / amplitude,
+            amplitude=amplitude, throttle=throttle, resistance=impedance.real, reactance=impedance.imag,
             hold=measure.mean(t, plot["v(xdut.xloop.hold)"][span]),
             out=measure.mean(t, plot["v(xdut.xloop.out)"][span]),
             thr=measure.mean(t, plot["v(xdut.thr)"][span]),
             gate=measure.mean(t, plot["v(xdut.xbias.gate)"][span]),
             xo=measure.mean(t, plot["v(xo)"][span]),
             xi=measure.mean(t, plot["v(xi)"][span]),
-            swing=fundamental(t, plot["v(xo)"][span], spec.f0),
+            swing=abs(phasor(plot.scale, plot["v(xo)"], spec.f0, stop - spec.window, stop)),
             returned=-measure.mean(t, plot["i(vloop)"][span]),
             core=measure.mean(t, plot["i(vcore)"][span]),
         ))
@@ -349,15 +373,6 @@ def points(bench, spec, buffer=True):
     """Time points a cycle. Cold at the high supply, the buffer's output pair stalls the
     run at 50, as in the balance benches, so runs with the buffer take twice as many."""
     return 2 * spec.points if buffer and bench.temperature < -10 and bench.supply > 2.5 else spec.points
-
-
-def fundamental(t, v, frequency):
-    """Amplitude of the component at frequency over the window."""
-    phase = 2 * np.pi * frequency * t
-    span = t[-1] - t[0]
-    cosine = 2 * measure.mean(t, v * np.cos(phase)) if span > 0 else 0
-    sine = 2 * measure.mean(t, v * np.sin(phase)) if span > 0 else 0
-    return math.hypot(cosine, sine)
 
 
 def response(plot, vector, frequency):
@@ -402,104 +417,246 @@ def small_run(bench, spec, throttle, hold, name):
     return transfer_curve(rawfile.read_all(bench.folder / "transfer.raw"))
 
 
-def check_run(bench, spec, levels, presets):
-    tupper = math.ceil(spec.check_time[0] * spec.f0) / spec.f0
-    tstop = tupper + math.ceil(spec.check_time[1] * spec.f0) / spec.f0
-    tstep = 1 / (spec.f0 * points(bench, spec))
+# Band-gap starting guess for runs that carry the whole buffer. With the held
+# nodes preset, Newton from zero missed its operating point at one mismatch draw
+# of balance_a (tt).
+BANDGAP_NODESET = (".nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72"
+                   " v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266")
+
+
+def held_run(bench, spec, levels, holds, presets, buffer, name, per_cycle=None):
+    """The macro closed as built, with the motional current held at two levels in turn.
+
+    Returns the time, the port voltage and current, and the end of each level.
+    """
+    tupper = math.ceil(holds[0] * spec.f0) / spec.f0
+    tstop = tupper + math.ceil(holds[1] * spec.f0) / spec.f0
+    tstep = 1 / (spec.f0 * (per_cycle or points(bench, spec, buffer)))
     lines = [
-        f".param lower={levels[0]:.6g} upper={levels[1]:.6g} tupper={tupper:.6g}",
+        f".param lower={levels[0]:.9g} upper={levels[1]:.9g} tupper={tupper:.12g}",
         ".param " + " ".join(f"{key}0={value:.6g}" for key, value in presets.items()),
-        f".csparam tstep={tstep:.6g}",
-        f".csparam tstop={tstop:.6g}",
+        f".csparam tstep={tstep:.9g}",
+        f".csparam tstop={tstop:.12g}",
     ]
-    bench.run("model_check.sp", setting(spec, lines), name="check")
-    plot = bench.read("check.raw")
-    resistances, amplitudes = [], []
-    for stop in (tupper, tstop):
-        span = measure.window(plot.scale, stop - spec.window, stop)
-        port = plot["v(xi)"][span] - plot["v(xo)"][span]
-        resistance, amplitude = balance.level_figures(plot.scale[span], port, plot["i(vport)"][span])
-        resistances.append(resistance)
-        amplitudes.append(amplitude)
-    return amplitudes, resistances
+    if buffer:
+        lines.append(BANDGAP_NODESET)
+    (bench.folder / "closed.spice").write_text(top_cell(cut=False, buffer=buffer))
+    bench.run("model_check.sp", setting(spec, lines), name=name)
+    raw = bench.folder / f"{name}.raw"
+    (bench.folder / "check.raw").replace(raw)
+    plot = rawfile.read(raw)
+    return plot.scale, plot["v(xi)"] - plot["v(xo)"], plot["i(vport)"], (tupper, tstop)
 
 
-def port_sweep(bench, spec, throttle, slope, supplies, temperature, name):
-    """Port reactance where the small-signal port resistance is -R1, one figure a supply.
+def phasor(t, v, frequency, start, stop):
+    """Complex amplitude A e^(j phi) of the component A cos(w t + phi) over whole cycles ending at stop.
 
-    The throttle current is raised in equal steps from the balance's, which
-    lowers the core current until the small-signal resistance crosses -R1. A
-    first run finds each supply's core current at the balance's throttle, and
-    with the grid's slope of core current against throttle that gives the
-    throttle at which the core would stop. The sweep ends at 90% of the way
-    there, because near the end the bias block's mirror starves and its
-    operating point can fail (98% failed at 125 C on the fast process). The
-    crossing lies near 65% in every sign-off run.
+    The window is cut to whole cycles, with its ends interpolated between
+    samples. Taking the samples nearest to the ends instead left up to one time
+    step of a cycle over, which moved a 10-cycle reading by 0.2%. An end up to a
+    hundredth of a cycle past the record is taken at the record's end, because
+    ngspice writes the last time point rounded to six digits.
     """
-    header = bench.header
-    if temperature is not None:
-        header, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temperature:g}", header)
-        if count != 1:
-            raise ModelError("the corner's header has no single .temp line")
-
-    lines = [".control", "set filetype=binary", "set appendwrite", f"alterparam throttle={throttle:.6g}"]
-    for supply in supplies:
-        lines += [f"alterparam vdd={supply:.6g}", "reset", "op", "write core.raw i(vcore)"]
-    lines += ["rusage time", ".endc"]
-    (bench.folder / "core.raw").unlink(missing_ok=True)
-    bench.run("model_port.sp", setting(spec, lines), header=header, name=f"{name}_core")
-    cores = [float(plot["i(vcore)"][0]) for plot in rawfile.read_all(bench.folder / "core.raw")]
-    if len(cores) != len(supplies) or slope >= 0:
-        raise ModelError(f"{name}: {len(cores)} operating points for {len(supplies)} supplies,"
-                         f" core slope {slope:.4g}")
-
-    lines = [".control", "set filetype=binary", "set appendwrite"]
-    for supply, core in zip(supplies, cores):
-        last = throttle + 0.9 * core / -slope
-        step = (last - throttle) / (spec.sweep_count - 1)
-        lines.append(f"alterparam vdd={supply:.6g}")
-        for k in range(spec.sweep_count):
-            lines += [f"alterparam throttle={throttle + k * step:.6g}", "reset",
-                      f"ac lin 3 {0.999 * spec.f0:.9g} {1.001 * spec.f0:.9g}",
-                      "write sweep.raw v(xi) v(xo)"]
-    lines += ["rusage time", ".endc"]
-    sweep = bench.folder / "sweep.raw"
-    sweep.unlink(missing_ok=True)
-    bench.run("model_port.sp", setting(spec, lines), header=header, name=name)
-    plots = rawfile.read_all(sweep)
-    if len(plots) != len(supplies) * spec.sweep_count:
-        raise ModelError(f"{sweep}: {len(plots)} AC runs, expected {len(supplies) * spec.sweep_count}")
-    reactances = []
-    for index, supply in enumerate(supplies):
-        runs = plots[index * spec.sweep_count:(index + 1) * spec.sweep_count]
-        z = np.array([port_impedance(plot, spec.f0) for plot in runs])
-        reactances.append(reactance_at(z, spec.r1, f"{supply:g} V, {temperature} C"))
-    return reactances
+    if len(t) < 2:
+        raise MeasureError(f"the record holds {len(t)} time points")
+    slack = 0.01 / frequency
+    count = math.floor((stop - start) * frequency * (1 + 1e-9))
+    if count < 1 or start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(f"no whole cycle of {frequency:g} Hz between {start:g} s and {stop:g} s"
+                           f" in a record of {t[0]:g} to {t[-1]:g} s")
+    stop = min(stop, t[-1])
+    start = stop - count / frequency
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    product = values * np.exp(-2j * np.pi * frequency * times)
+    return np.sum((product[1:] + product[:-1]) * np.diff(times)) / (stop - start)
 
 
-def reactance_at(z, r1, where):
-    """Reactance where the resistance first crosses -R1, from cubic fits against the step number.
+def port_figures(t, voltage, current, frequency, start, stop):
+    """Current amplitude and port impedance at the drive frequency over whole cycles."""
+    current_phasor = phasor(t, current, frequency, start, stop)
+    if abs(current_phasor) == 0:
+        raise MeasureError("the port current is zero")
+    return abs(current_phasor), phasor(t, voltage, frequency, start, stop) / current_phasor
 
-    Resistance and reactance move smoothly with the throttle current. Straight
-    lines between the steps moved the pushing by as much as its own size, so
-    cubics through the four steps around the crossing are used.
+
+def check_run(bench, spec, levels, presets):
+    """Port figures over the last window of each level and over the window before it."""
+    t, port, current, stops = held_run(bench, spec, levels, spec.check_time, presets, False, "check")
+    return [[port_figures(t, port, current, spec.f0, stop - (k + 1) * spec.window, stop - k * spec.window)
+             for stop in stops] for k in (0, 1)]
+
+
+def balance_drift(last, earlier, r1, model):
+    """Change of the transistors' balance between the last two windows of the check, in percent."""
+    now = amplitude_error([row[0] for row in last], [row[1].real for row in last], r1, model)[1]
+    before = amplitude_error([row[0] for row in earlier], [row[1].real for row in earlier], r1, model)[1]
+    return abs(now - before) / abs(now) * 100
+
+
+@dataclass
+class Balance:
+    """The cut loop's fits over a level grid and the balance that they give."""
+    amplitude: float
+    throttle: float
+    fits: dict
+    bench: object = None
+
+    def value(self, key):
+        return evaluate(self.fits[key], self.amplitude, self.throttle)
+
+    def pulling(self, spec):
+        return pulling_ppm(spec.c1, port_capacitance(spec.f0, self.value("reactance")))
+
+
+FITTED = ("resistance", "reactance", "hold", "out", "thr", "gate", "xo", "xi", "swing", "core")
+
+
+def find_balance(bench, spec, center, pins, report, label=""):
+    """Level runs on a grid around center (motional current, throttle), and the balance there.
+
+    The loop's static transfer is taken at the grid's centre and again at the
+    first balance, and the balance is solved once more on it.
     """
-    above = z.real + r1 > 0
-    k = np.flatnonzero(above)
-    if len(k) == 0 or k[0] == 0:
-        raise ModelError(f"the small-signal port resistance does not cross -R1 in the sweep ({where}):"
-                         f" {z.real[0]:.4g} to {z.real[-1]:.4g} ohm")
-    k = k[0]
-    first = min(max(k - 2, 0), max(len(z) - 4, 0))
-    steps = np.arange(first, min(first + 4, len(z)))
-    degree = len(steps) - 1
-    resistance = np.polynomial.Polynomial.fit(steps, z.real[steps], degree)
-    reactance = np.polynomial.Polynomial.fit(steps, z.imag[steps], degree)
-    roots = (resistance + r1).roots()
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and k - 1 <= root.real <= k]
-    if len(inside) != 1:
-        raise ModelError(f"the fitted port resistance crosses -R1 {len(inside)} times between two steps ({where})")
-    return float(reactance(inside[0]))
+    amplitude0, throttle0 = center
+    amplitudes = (amplitude0 * (1 - spec.amplitude_step), amplitude0 * (1 + spec.amplitude_step))
+    rows = []
+    for index, throttle in enumerate((throttle0 - spec.throttle_step, throttle0 + spec.throttle_step)):
+        rows += level_run(bench, spec, throttle, amplitudes, pins, index)
+    for row in rows:
+        report(f"{label}level {row['amplitude'] * 1e3:.4g} mA, throttle {row['throttle'] * 1e6:.4g} uA:"
+               f" {row['resistance']:.4g} {row['reactance']:+.4g}j ohm, hold {row['hold']:.4g} V,"
+               f" XO {row['swing']:.4g} V, core {row['core'] * 1e3:.4g} mA")
+    x = [row["amplitude"] for row in rows]
+    y = [row["throttle"] for row in rows]
+    fits = {key: bilinear(x, y, [row[key] for row in rows]) for key in FITTED}
+
+    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), "small_0")
+    amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1, center)
+    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle), "small_1")
+    amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
+                                        (amplitude, throttle))
+    balance = Balance(amplitude, throttle, fits, bench)
+    report(f"{label}balance {amplitude * 1e3:.4g} mA at throttle {throttle * 1e6:.4g} uA,"
+           f" hold {balance.value('hold'):.4g} V, {balance.value('reactance'):.5g} ohm,"
+           f" pulling {balance.pulling(spec):.5g} ppm")
+    return balance
+
+
+# Operating range ends, by the names that the figures carry
+SUPPLIES = {"low": 2.25, "high": 2.75}
+TEMPERATURES = {"cold": -40, "hot": 125}
+
+
+def frequency_conditions(bench, spec, corner, report):
+    """Balances at both supply ends (corner temperature) and both temperature ends (corner supply).
+
+    Each condition runs the corner's level grid again, centred on the corner's
+    balance, so that its reactance comes from its own large-signal balance. A
+    condition that is the corner itself takes the corner's balance.
+    """
+    pins = (corner.value("xo"), corner.value("xi"))
+    center = (corner.amplitude, corner.throttle)
+    conditions = [(name, supply, bench.temperature) for name, supply in SUPPLIES.items()]
+    conditions += [(name, bench.supply, temperature) for name, temperature in TEMPERATURES.items()]
+    balances = {}
+    for name, supply, temperature in conditions:
+        if math.isclose(supply, bench.supply) and math.isclose(temperature, bench.temperature):
+            balances[name] = corner
+            continue
+        other = bench.condition(name, supply, temperature)
+        balances[name] = find_balance(other, spec, center, pins, report, f"{supply:g} V, {temperature:g} C: ")
+    return balances
+
+
+def pushing_and_spread(corner, pullings):
+    """Pushing (high supply less low) and the spread of the pulling over the corner and both
+    temperature ends, from the pulling at each condition."""
+    over_temperature = [corner] + [pullings[name] for name in TEMPERATURES]
+    return pullings["high"] - pullings["low"], max(over_temperature) - min(over_temperature)
+
+
+def frequency_figures(spec, corner, balances):
+    """Pulling at the corner's balance and, where the conditions ran, at each of them,
+    with the pushing over the supply and the spread over temperature."""
+    figures = [f"pulling_ppm = {corner.pulling(spec):.6g}"]
+    if not balances:
+        return figures
+    for name, balance in balances.items():
+        figures += [f"amp_{name}_ma = {balance.amplitude * 1e3:.6g}",
+                    f"pulling_{name}_ppm = {balance.pulling(spec):.6g}"]
+    pushing, spread = pushing_and_spread(corner.pulling(spec),
+                                         {name: balance.pulling(spec) for name, balance in balances.items()})
+    return figures + [f"pushing_ppm = {abs(pushing):.6g}", f"pulling_temp_ppm = {spread:.6g}"]
+
+
+# Closed-loop reference for the frequency figures
+
+# Levels 1.5% either side of the model's balance, held 6 us and read over their
+# last 1.6 us. With presets from the model the loop rings for about 3 us, and
+# the last 1.6 us average what is left of the ring (range A, tt, dev runs).
+CLOSED_SPREAD = 0.015
+CLOSED_HOLD = 6e-6
+CLOSED_WINDOW = 1.6e-6
+PRESETS = ("xo", "xi", "hold", "out", "thr", "gate")
+
+
+def closed_balance(figures, r1):
+    """Motional current and port reactance where the port resistance is -R1, interpolated
+    between two held levels given as (current amplitude, impedance)."""
+    (low, z_low), (high, z_high) = figures
+    if z_low.real == z_high.real:
+        raise ModelError("the port resistance is the same at both closed-loop levels")
+    weight = (-r1 - z_low.real) / (z_high.real - z_low.real)
+    return low + weight * (high - low), z_low.imag + weight * (z_high.imag - z_low.imag)
+
+
+def closed_pair(spec, balance, report, label):
+    """The whole macro, buffer included, held either side of a model balance, at the level runs' step."""
+    bench = balance.bench
+    levels = (balance.amplitude * (1 - CLOSED_SPREAD), balance.amplitude * (1 + CLOSED_SPREAD))
+    presets = {key: balance.value(key) for key in PRESETS}
+    t, port, current, stops = held_run(bench, spec, levels, (CLOSED_HOLD, CLOSED_HOLD), presets, True,
+                                       "closed", spec.points)
+    figures = [port_figures(t, port, current, spec.f0, stop - CLOSED_WINDOW, stop) for stop in stops]
+    for amplitude, impedance in figures:
+        report(f"{label}closed loop at {amplitude * 1e3:.4g} mA: {impedance.real:.4g}"
+               f" {impedance.imag:+.5g}j ohm")
+    if (figures[0][1].real + spec.r1) * (figures[1][1].real + spec.r1) > 0:
+        report(f"{label}the closed-loop levels do not bracket -R1, so the reference is extrapolated")
+    return closed_balance(figures, spec.r1)
+
+
+def closed_reference(bench, spec, report):
+    """The model's frequency figures against closed-loop pairs at the corner and each condition."""
+    amplitude0, throttle0, xo0, xi0 = spec.guesses.get(bench.corner, spec.guesses["tt"])
+    bench.prepare()
+    corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report)
+    balances = frequency_conditions(bench, spec, corner, report)
+    model, closed, figures = {}, {}, []
+    for name, balance in [("corner", corner)] + list(balances.items()):
+        model[name] = balance.pulling(spec)
+        if balance is corner and name != "corner":
+            closed[name] = closed["corner"]
+            continue
+        amplitude, reactance = closed_pair(spec, balance, report, f"{balance.bench.supply:g} V,"
+                                           f" {balance.bench.temperature:g} C: ")
+        closed[name] = pulling_ppm(spec.c1, port_capacitance(spec.f0, reactance))
+        figures += [f"amp_{name}_ma = {balance.amplitude * 1e3:.6g}",
+                    f"closed_amp_{name}_ma = {amplitude * 1e3:.6g}",
+                    f"pulling_{name}_ppm = {model[name]:.6g}",
+                    f"closed_pulling_{name}_ppm = {closed[name]:.6g}"]
+    pushing, spread = pushing_and_spread(model["corner"], model)
+    closed_pushing, closed_spread = pushing_and_spread(closed["corner"], closed)
+    return figures + [
+        f"pushing_ppm = {abs(pushing):.6g}",
+        f"closed_pushing_ppm = {abs(closed_pushing):.6g}",
+        f"pushing_diff_ppm = {abs(pushing - closed_pushing):.6g}",
+        f"pulling_temp_ppm = {spread:.6g}",
+        f"closed_pulling_temp_ppm = {closed_spread:.6g}",
+        f"pulling_temp_diff_ppm = {abs(spread - closed_spread):.6g}",
+    ]
 
 
 FREQUENCY = np.logspace(-1, 8, 901)
@@ -532,35 +689,11 @@ def characterise(bench, spec, report):
     """Block simulations and the model's figures, in the order of their use."""
     guess = spec.guesses.get(bench.corner, spec.guesses["tt"])
     amplitude0, throttle0, xo0, xi0 = guess
-    (bench.folder / "open.spice").write_text(open_top())
-    (bench.folder / "open_levels.spice").write_text(open_top(buffer=False))
-    bench.loop_netlist = loopgain.split(bench.netlist, "kusxo_loop", "Xm1", "hold", "hold_gate")
+    bench.prepare()
 
-    # Motional current and throttle grid
-    amplitudes = (amplitude0 * (1 - spec.amplitude_step), amplitude0 * (1 + spec.amplitude_step))
-    rows = []
-    for index, throttle in enumerate((throttle0 - spec.throttle_step, throttle0 + spec.throttle_step)):
-        rows += level_run(bench, spec, throttle, amplitudes, (xo0, xi0), index)
-    for row in rows:
-        report(f"level {row['amplitude'] * 1e3:.4g} mA, throttle {row['throttle'] * 1e6:.4g} uA:"
-               f" {row['resistance']:.4g} ohm, hold {row['hold']:.4g} V,"
-               f" XO {row['swing']:.4g} V, core {row['core'] * 1e3:.4g} mA")
-    x = [row["amplitude"] for row in rows]
-    y = [row["throttle"] for row in rows]
-    fits = {key: bilinear(x, y, [row[key] for row in rows])
-            for key in ("resistance", "reactance", "hold", "out", "thr", "gate", "xo", "xi", "swing", "core")}
-
-    # Balance, with the loop's static transfer at the guess and again at the balance
-    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), "small_0")
-    amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
-                                        (amplitude0, throttle0))
-    hold = evaluate(fits["hold"], amplitude, throttle)
-    transfer = small_run(bench, spec, throttle, hold, "small_1")
-    amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
-                                        (amplitude, throttle))
-    hold = evaluate(fits["hold"], amplitude, throttle)
-    report(f"model balance: {amplitude * 1e3:.4g} mA at throttle {throttle * 1e6:.4g} uA,"
-           f" hold {hold:.4g} V")
+    # Balance from the motional current and throttle grid
+    corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report)
+    amplitude, throttle, fits = corner.amplitude, corner.throttle, corner.fits
 
     # Envelope loop
     s = 2j * np.pi * FREQUENCY
@@ -592,36 +725,27 @@ def characterise(bench, spec, report):
     else:
         report("the envelope loop has no phase margin, so it does not settle and no step is given")
 
-    # Frequency against supply and temperature, and start-up
-    reactance = evaluate(fits["reactance"], amplitude, throttle)
-    pulling = pulling_ppm(spec.c1, port_capacitance(spec.f0, reactance))
-    slope = gradient(fits["core"], amplitude, throttle)[1]
-    low, high, nominal = port_sweep(bench, spec, throttle, slope, (2.25, 2.75, bench.supply), None, "port_supply")
-    cold, = port_sweep(bench, spec, throttle, slope, (bench.supply,), -40, "port_cold")
-    hot, = port_sweep(bench, spec, throttle, slope, (bench.supply,), 125, "port_hot")
-    def ppm(x):
-        return pulling_ppm(spec.c1, port_capacitance(spec.f0, x))
-    report(f"pulling at the balance {pulling:.4g} ppm, small-signal twin {ppm(nominal):.4g} ppm")
-    pushing = abs(ppm(high) - ppm(low))
-    over_temperature = [ppm(cold), ppm(nominal), ppm(hot)]
+    # Frequency at the balance, against supply and temperature, and start-up
+    balances = frequency_conditions(bench, spec, corner, report) if spec.frequency_conditions else {}
     small_margin = -port_impedance(bench.read("startup.raw"), spec.f0).real / spec.r1
     startup = startup_time(small_margin, spec.r1, spec.l1, amplitude, bench.temperature)
 
     settling = "does not settle" if settle is None else f"settles in {settle * 1e6:.4g} us"
     report(f"model loop: phase margin {margin:.4g} deg at {(unity or 0) / 1e3:.4g} kHz, {settling};"
-           f" pushing {pushing:.3g} ppm, over temperature"
-           f" {max(over_temperature) - min(over_temperature):.3g} ppm; small-signal margin"
-           f" {small_margin:.4g}, start-up {startup * 1e6:.4g} us")
+           f" small-signal margin {small_margin:.4g}, start-up {startup * 1e6:.4g} us")
 
     # Transistors' own balance either side of the model's
-    presets = {key: evaluate(fits[key], amplitude, throttle) for key in ("xo", "xi", "hold", "out", "thr", "gate")}
-    levels, resistances = check_run(bench, spec, (amplitude / 1.15, amplitude / 0.85), presets)
+    presets = {key: corner.value(key) for key in PRESETS}
+    last, earlier = check_run(bench, spec, (amplitude / 1.15, amplitude / 0.85), presets)
+    levels, resistances = [row[0] for row in last], [row[1].real for row in last]
     report(f"check levels {levels[0] * 1e3:.4g} mA: {resistances[0]:.4g} ohm,"
-           f" {levels[1] * 1e3:.4g} mA: {resistances[1]:.4g} ohm")
+           f" {levels[1] * 1e3:.4g} mA: {resistances[1]:.4g} ohm; one window earlier"
+           f" {earlier[0][1].real:.4g} and {earlier[1][1].real:.4g} ohm")
     error, transistors, bracketed = amplitude_error(levels, resistances, spec.r1, amplitude)
     if not bracketed:
         report("the check levels do not bracket the transistors' balance, so the error is an"
                " extrapolation and at least 15%")
+    drift = balance_drift(last, earlier, spec.r1, amplitude)
 
     figures = [
         f"amp_ma = {amplitude * 1e3:.6g}",
@@ -629,6 +753,7 @@ def characterise(bench, spec, report):
         f"throttle_ua = {throttle * 1e6:.6g}",
         f"amp_transistors_ma = {transistors * 1e3:.6g}",
         f"amp_error_pct = {error:.6g}",
+        f"check_drift_pct = {drift:.6g}",
         f"loop_pm_deg = {margin:.6g}",
         *([f"unity_khz = {unity / 1e3:.6g}"] if unity else []),
         f"loop_gain_db = {low_gain:.6g}",
@@ -636,9 +761,7 @@ def characterise(bench, spec, report):
         *([f"held_unity_khz = {held_unity / 1e3:.6g}"] if held_unity else []),
         f"envelope_pole_hz = {envelope_pole(amplitude, r_amplitude, spec.l1) / (2 * math.pi):.6g}",
         *([f"settle_us = {settle * 1e6:.6g}"] if settle is not None else []),
-        f"pulling_ppm = {pulling:.6g}",
-        f"pushing_ppm = {pushing:.6g}",
-        f"pulling_temp_ppm = {max(over_temperature) - min(over_temperature):.6g}",
+        *frequency_figures(spec, corner, balances),
         f"margin_small = {small_margin:.6g}",
         f"startup_us = {startup * 1e6:.6g}",
     ]
@@ -657,6 +780,8 @@ def characterise(bench, spec, report):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kusxo.model", description=__doc__)
     parser.add_argument("range", choices=sorted(RANGES))
+    parser.add_argument("--closed", action="store_true",
+                        help="only the frequency figures, against closed-loop pairs of the whole macro")
     args = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -670,7 +795,10 @@ def main(argv=None):
                   float(os.environ.get("SIGNOFF_TEMP", "27")), float(os.environ.get("SIGNOFF_VDD", "2.5")))
     bench.netlist_path = os.environ["SIGNOFF_NETLIST"]
     try:
-        lines = characterise(bench, RANGES[args.range], print)
+        spec = RANGES[args.range]
+        if args.closed and not spec.frequency_conditions:
+            raise ModelError(f"range {args.range} has no frequency conditions to compare")
+        lines = (closed_reference if args.closed else characterise)(bench, spec, print)
     except (ModelError, MeasureError, RawFileError, loopgain.LoopGainError) as error:
         sys.exit(f"kusxo.model: {error}")
     print("\n".join(lines))

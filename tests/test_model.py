@@ -64,17 +64,163 @@ def test_port_capacitance_from_reactance():
         model.port_capacitance(frequency, -reactance)
 
 
-def test_reactance_at_the_crossing_of_minus_r1():
-    k = np.arange(6)
-    z = (-40 + 10 * k + 0.5 * k ** 2) + 1j * (-100 - 8 * k - k ** 3 / 10)
-    crossing = (-10 + math.sqrt(100 + 4 * 0.5 * 25)) / (2 * 0.5)
-    assert model.reactance_at(z, 15, "test") == pytest.approx(-100 - 8 * crossing - crossing ** 3 / 10)
+def balance_with_reactance(reactance, amplitude=2e-3, throttle=40e-6):
+    # constant fits: only the coefficient a of a + b x + c y + d x y is set
+    fits = {key: np.array([0.0, 0.0, 0.0, 0.0]) for key in model.FITTED}
+    fits["reactance"] = np.array([reactance, 0.0, 0.0, 0.0])
+    return model.Balance(amplitude, throttle, fits)
+
+
+def test_balance_pulling_from_its_reactance():
+    spec = model.RANGES["a"]
+    capacitance = 9.5e-12
+    reactance = -1 / (2 * math.pi * spec.f0 * capacitance)
+    assert balance_with_reactance(reactance).pulling(spec) == pytest.approx(spec.c1 / (2 * capacitance) * 1e6)
+
+
+def figure_values(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_pushing_and_spread_over_temperature():
+    spec = model.RANGES["a"]
+    # 0.38 ppm an ohm near 166 ohm, so 1 ohm more capacitive reads about 0.38 ppm higher
+    corner = balance_with_reactance(-166.0)
+    balances = {"low": balance_with_reactance(-165.5, 2.09e-3), "high": balance_with_reactance(-166.5, 2.15e-3),
+                "cold": balance_with_reactance(-167.0), "hot": balance_with_reactance(-164.0)}
+    values = figure_values(model.frequency_figures(spec, corner, balances))
+    ppm = {name: balance.pulling(spec) for name, balance in balances.items()}
+    assert values["pushing_ppm"] == pytest.approx(ppm["high"] - ppm["low"], rel=1e-5)
+    assert values["pushing_ppm"] == pytest.approx(0.38, rel=0.02)
+    assert values["pulling_temp_ppm"] == pytest.approx(ppm["cold"] - ppm["hot"], rel=1e-5)
+    assert values["amp_high_ma"] == pytest.approx(2.15)
+    # the supply ends swapped give the same pushing, and the corner takes part in the spread
+    swapped = dict(balances, low=balances["high"], high=balances["low"])
+    assert figure_values(model.frequency_figures(spec, corner, swapped))["pushing_ppm"] == pytest.approx(
+        values["pushing_ppm"], rel=1e-5)
+    colder = dict(balances, cold=balance_with_reactance(-165.0))
+    values = figure_values(model.frequency_figures(spec, balance_with_reactance(-168.0), colder))
+    assert values["pulling_temp_ppm"] == pytest.approx(
+        model.RANGES["a"].c1 / 2 * 2 * math.pi * spec.f0 * 4.0 * 1e6, rel=1e-5)
+    # without conditions only the corner's pulling is given
+    assert list(figure_values(model.frequency_figures(spec, corner, {}))) == ["pulling_ppm"]
+
+
+def test_condition_rewrites_supply_and_temperature(tmp_path):
+    header = ".lib models tt\n.temp 27\n.param vdd=2.5\n.param vddl=1.2\n"
+    netlist = (model.ROOT / "cells" / "kusxo_loop.spice").read_text()
+    bench = model.Bench(tmp_path, header, netlist, "tt", 27, 2.5)
+    other = bench.condition("cold", 2.75, -40)
+    assert other.folder == tmp_path / "cold" and (other.folder / "open_levels.spice").exists()
+    assert ".temp -40\n" in other.header and ".param vdd=2.75\n" in other.header
+    assert ".param vddl=1.2" in other.header and ".temp 27" not in other.header
+    assert (other.supply, other.temperature) == (2.75, -40)
+    with pytest.raises(ModelError, match="0 .temp"):
+        model.Bench(tmp_path, ".param vdd=2.5\n", netlist, "tt", 27, 2.5).condition("hot", 2.5, 125)
+
+
+def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
+    runs = []
+    def find(bench, spec, center, pins, report, label=""):
+        runs.append((bench.supply, bench.temperature, center))
+        return balance_with_reactance(-160.0)
+    monkeypatch.setattr(model, "find_balance", find)
+    header = ".temp 125\n.param vdd=2.25\n"
+    netlist = (model.ROOT / "cells" / "kusxo_loop.spice").read_text()
+    bench = model.Bench(tmp_path, header, netlist, "slow_hot", 125, 2.25)
+    corner = balance_with_reactance(-165.0, 2.5e-3, 38e-6)
+    balances = model.frequency_conditions(bench, model.RANGES["a"], corner, print)
+    assert balances["low"] is corner and balances["hot"] is corner
+    assert sorted(run[:2] for run in runs) == [(2.25, -40), (2.75, 125)]
+    assert all(run[2] == (2.5e-3, 38e-6) for run in runs)
+
+
+def test_closed_balance_between_two_levels():
+    figures = [(2.0e-3, complex(-20.0, -166.0)), (2.2e-3, complex(-16.0, -164.6))]
+    weight = (20.0 - 18.3) / 4.0
+    amplitude, reactance = model.closed_balance(figures, 18.3)
+    assert amplitude == pytest.approx(2.0e-3 + weight * 0.2e-3)
+    assert reactance == pytest.approx(-166.0 + weight * 1.4)
+    assert model.closed_balance(figures[::-1], 18.3) == pytest.approx((amplitude, reactance))
     with pytest.raises(ModelError):
-        model.reactance_at(z[:2], 15, "test")
-    with pytest.raises(ModelError):
-        model.reactance_at(z, 50, "test")
-    with pytest.raises(ModelError):
-        model.reactance_at(z[::-1], 15, "test")
+        model.closed_balance([figures[0], (2.2e-3, complex(-20.0, -164.0))], 18.3)
+
+
+def test_pushing_keeps_its_sign_and_spread_takes_the_corner():
+    pullings = {"low": 62.606, "high": 62.618, "cold": 62.728, "hot": 62.484}
+    pushing, spread = model.pushing_and_spread(62.612, pullings)
+    assert pushing == pytest.approx(0.012) and spread == pytest.approx(0.244)
+    pushing, spread = model.pushing_and_spread(62.9, dict(pullings, low=62.618, high=62.606))
+    assert pushing == pytest.approx(-0.012) and spread == pytest.approx(62.9 - 62.484)
+
+
+def test_check_drift_between_windows():
+    # -35 and +2 ohm put the balance at 1.8 + 0.7 * 16.7 / 37 mA; one window
+    # earlier -36 and +2.5 ohm put it at 1.8 + 0.7 * 17.7 / 38.5 mA
+    last = [(1.8e-3, complex(-35.0, 0)), (2.5e-3, complex(2.0, 0))]
+    earlier = [(1.8e-3, complex(-36.0, 0)), (2.5e-3, complex(2.5, 0))]
+    now, before = 1.8 + 0.7 * 16.7 / 37, 1.8 + 0.7 * 17.7 / 38.5
+    expected = abs(now - before) / now * 100
+    assert model.balance_drift(last, earlier, 18.3, 2.1e-3) == pytest.approx(expected)
+    assert model.balance_drift(earlier, last, 18.3, 2.1e-3) == pytest.approx(abs(now - before) / before * 100)
+    assert model.balance_drift(last, last, 18.3, 2.1e-3) == 0
+
+
+# Port phasor
+
+F0 = 100e6
+
+
+def sine_record(amplitude, phase, cycles=40, points=50, frequency=F0):
+    t = np.arange(cycles * points + 1) / (points * frequency)
+    return t, amplitude * np.cos(2 * np.pi * frequency * t + phase)
+
+
+def test_phasor_of_a_known_sine():
+    t, v = sine_record(0.3, 0.7)
+    value = model.phasor(t, v, F0, 10 / F0, 30 / F0)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-3)
+    # a window of 20.6 cycles is cut to 20 whole ones, so an offset and a partial cycle leave no trace
+    value = model.phasor(t, v + 0.5, F0, 9.4 / F0, 30 / F0)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3) and np.angle(value) == pytest.approx(0.7, abs=1e-3)
+    # ends between samples are interpolated
+    value = model.phasor(t, v, F0, 10.13 / F0, 30.13 / F0)
+    assert abs(value) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_port_impedance_of_a_known_load():
+    # V = (R + jX) I for a current I cos(w t)
+    t, current = sine_record(2e-3, 0.0)
+    resistance, reactance = -18.3, -165.0
+    _, voltage = sine_record(2e-3 * math.hypot(resistance, reactance), math.atan2(reactance, resistance))
+    amplitude, impedance = model.port_figures(t, voltage, current, F0, 20 / F0, 40 / F0)
+    assert amplitude == pytest.approx(2e-3, rel=1e-3)
+    assert impedance.real == pytest.approx(resistance, abs=0.05)
+    assert impedance.imag == pytest.approx(reactance, abs=0.05)
+    # the other sign of the phase is the other sign of the reactance
+    _, voltage = sine_record(2e-3 * math.hypot(resistance, reactance), -math.atan2(reactance, resistance))
+    assert model.port_figures(t, voltage, current, F0, 20 / F0, 40 / F0)[1].imag == pytest.approx(-reactance, abs=0.05)
+
+
+def test_phasor_outside_its_record_fails():
+    t, v = sine_record(0.3, 0.0, cycles=10)
+    with pytest.raises(model.MeasureError):
+        model.phasor(t, v, F0, 5 / F0, 11 / F0)
+    with pytest.raises(model.MeasureError):
+        model.phasor(t, v, F0, 5.2 / F0, 5.9 / F0)
+    with pytest.raises(model.MeasureError):
+        model.phasor(t[:0], v[:0], F0, 0, 1 / F0)
+    with pytest.raises(model.MeasureError):
+        model.port_figures(t, v, np.zeros_like(v), F0, 2 / F0, 8 / F0)
+    # an end written a little short of the stop time is taken at the record's end
+    assert abs(model.phasor(t, v, F0, 0, 10.001 / F0)) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_missing_level_record_fails(tmp_path):
+    bench = model.Bench(tmp_path, "", "", "tt", 27, 2.5)
+    with pytest.raises(model.RawFileError):
+        bench.read("levels_0.raw")
 
 
 # Envelope loop
@@ -166,8 +312,6 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "gate.raw").write_text("Title: nothing\nPlotname: AC Analysis\n")
     with pytest.raises(model.RawFileError):
         bench.read("gate.raw")
-    with pytest.raises(ModelError):
-        model.port_sweep(bench, model.RANGES["a"], 40e-6, -25, (2.5,), -40, "port")
 
 
 def test_command_without_signoff_environment_fails(tmp_path):
@@ -189,10 +333,17 @@ def test_loop_below_unity_has_no_crossover():
 
 
 def test_level_top_replaces_the_buffer_by_its_load():
-    full, levels = model.open_top(), model.open_top(buffer=False)
+    full, levels = model.top_cell(), model.top_cell(buffer=False)
     assert "XBUF" in full and "XMBUFLOAD" not in full
     assert "XBUF " not in levels and levels.count("XMBUFLOAD IBUF IBUF VDD VDD") == 1
     assert "THR_LOOP" in levels and "ICORE_OUT" in levels
+
+
+def test_closed_top_is_the_cell_as_built():
+    closed = model.top_cell(cut=False)
+    assert closed == (model.ROOT / "cells" / "kusxo.spice").read_text()
+    assert "THR_LOOP" not in closed and "ICORE_OUT" not in closed
+    assert "XMBUFLOAD" in model.top_cell(cut=False, buffer=False)
 
 
 def test_level_top_without_a_buffer_instance_fails(monkeypatch, tmp_path):
@@ -204,4 +355,4 @@ def test_level_top_without_a_buffer_instance_fails(monkeypatch, tmp_path):
     (tmp_path / "benches" / "model_buffer_load.inc").write_text("* load\n")
     monkeypatch.setattr(model, "ROOT", tmp_path)
     with pytest.raises(ModelError, match="0 buffer instances"):
-        model.open_top(buffer=False)
+        model.top_cell(buffer=False)
