@@ -229,17 +229,17 @@ class Range:
     frequency_conditions: bool = False
 
 
-# Starting points are the closed-loop balances of the CI run of 777ed13
-# (balance_a and balance_b, extracted core) and the pin means of their decks.
+# Starting points are the model's balances in the CI run of 6b49f0c and the pin
+# means of the balance decks (extracted core).
 RANGES = {
     "a": Range(
         name="a", f0=100.256e6, r1=18.3, l1=2.1e-3, c1=1.2e-15,
         include="benches/model_range_a.inc",
         guesses={
-            "tt": (2.095e-3, 44.26e-6, 0.678, 0.669),
-            "slow_hot": (2.530e-3, 39.65e-6, 0.608, 0.570),
-            "slow_cold": (2.238e-3, 42.33e-6, 0.748, 0.737),
-            "fast_cold": (1.743e-3, 48.72e-6, 0.747, 0.744),
+            "tt": (2.123e-3, 42.5e-6, 0.678, 0.669),
+            "slow_hot": (2.566e-3, 37.4e-6, 0.608, 0.570),
+            "slow_cold": (2.267e-3, 39.7e-6, 0.748, 0.737),
+            "fast_cold": (1.759e-3, 47.2e-6, 0.747, 0.744),
         },
         amplitude_step=0.06, throttle_step=1.0e-6,
         level_time=1.5e-6, window=0.3e-6, check_time=(2.2e-6, 2.2e-6),
@@ -249,10 +249,10 @@ RANGES = {
         name="b", f0=305.28e6, r1=10.9, l1=90.6e-6, c1=3.0e-15,
         include="benches/model_range_b.inc",
         guesses={
-            "tt": (7.058e-3, 69.27e-6, 0.756, 0.701),
-            "slow_hot": (7.826e-3, 48.47e-6, 0.859, 0.630),
-            "slow_cold": (7.066e-3, 59.17e-6, 0.832, 0.773),
-            "fast_cold": (6.269e-3, 87.01e-6, 0.763, 0.751),
+            "tt": (7.319e-3, 70.9e-6, 0.756, 0.701),
+            "slow_hot": (8.063e-3, 46.8e-6, 0.859, 0.630),
+            "slow_cold": (7.349e-3, 60.2e-6, 0.832, 0.773),
+            "fast_cold": (6.506e-3, 92.2e-6, 0.763, 0.751),
         },
         amplitude_step=0.06, throttle_step=4e-6,
         level_time=0.5e-6, window=0.2e-6, check_time=(1.0e-6, 1.2e-6),
@@ -516,14 +516,31 @@ FITTED = ("resistance", "reactance", "hold", "out", "thr", "gate", "xo", "xi", "
 def find_balance(bench, spec, center, pins, report, label=""):
     """Level runs on a grid around center (motional current, throttle), and the balance there.
 
-    The loop's static transfer is taken at the grid's centre and again at the
-    first balance, and the balance is solved once more on it.
+    A balance more than 1.5 grid steps from the centre in either axis is taken
+    as the centre of a second grid, because the bilinear fits hold only near
+    their grid. Corners outside the sign-off set start from tt's guess.
     """
+    for attempt in range(2):
+        balance = grid_balance(bench, spec, center, pins, report, label, f"grid{attempt}_" if attempt else "")
+        amplitude_steps = abs(balance.amplitude / center[0] - 1) / spec.amplitude_step
+        throttle_steps = abs(balance.throttle - center[1]) / spec.throttle_step
+        if max(amplitude_steps, throttle_steps) <= 1.5:
+            break
+        report(f"{label}the balance lies {amplitude_steps:.3g} amplitude and {throttle_steps:.3g} throttle"
+               " steps from the grid's centre" + (", so the grid is run again around it" if not attempt else ""))
+        center = (balance.amplitude, balance.throttle)
+        pins = (balance.value("xo"), balance.value("xi"))
+    return balance
+
+
+def grid_balance(bench, spec, center, pins, report, label, prefix):
+    """One level grid and its balance. The loop's static transfer is taken at the
+    grid's centre and again at the first balance, and the balance is solved once more on it."""
     amplitude0, throttle0 = center
     amplitudes = (amplitude0 * (1 - spec.amplitude_step), amplitude0 * (1 + spec.amplitude_step))
     rows = []
     for index, throttle in enumerate((throttle0 - spec.throttle_step, throttle0 + spec.throttle_step)):
-        rows += level_run(bench, spec, throttle, amplitudes, pins, index)
+        rows += level_run(bench, spec, throttle, amplitudes, pins, f"{prefix}{index}")
     for row in rows:
         report(f"{label}level {row['amplitude'] * 1e3:.4g} mA, throttle {row['throttle'] * 1e6:.4g} uA:"
                f" {row['resistance']:.4g} {row['reactance']:+.4g}j ohm, hold {row['hold']:.4g} V,"
@@ -532,9 +549,9 @@ def find_balance(bench, spec, center, pins, report, label=""):
     y = [row["throttle"] for row in rows]
     fits = {key: bilinear(x, y, [row[key] for row in rows]) for key in FITTED}
 
-    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), "small_0")
+    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), f"{prefix}small_0")
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1, center)
-    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle), "small_1")
+    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle), f"{prefix}small_1")
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
                                         (amplitude, throttle))
     balance = Balance(amplitude, throttle, fits, bench)

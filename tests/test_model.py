@@ -166,6 +166,31 @@ def test_check_drift_between_windows():
     assert model.balance_drift(last, last, 18.3, 2.1e-3) == 0
 
 
+def test_balance_far_from_its_grid_runs_a_second_grid(monkeypatch, tmp_path):
+    spec = model.RANGES["a"]
+    centres = []
+    answers = iter([(2.0e-3 * 1.10, 40e-6), (2.0e-3 * 1.11, 40.5e-6)])
+    def grid(bench, spec, center, pins, report, label, prefix):
+        centres.append((center, prefix))
+        amplitude, throttle = next(answers)
+        return balance_with_reactance(-165.0, amplitude, throttle)
+    monkeypatch.setattr(model, "grid_balance", grid)
+    notes = []
+    balance = model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
+    # 10% is 1.67 amplitude steps of 6%, so the second grid is centred on the first balance
+    assert centres == [((2.0e-3, 40e-6), ""), ((2.2e-3, 40e-6), "grid1_")]
+    assert balance.amplitude == pytest.approx(2.22e-3) and "run again" in notes[0]
+    # within 1.5 steps in both axes one grid is enough
+    centres.clear()
+    answers = iter([(2.0e-3 * 1.08, 41.4e-6)])
+    model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
+    assert len(centres) == 1
+    centres.clear()
+    answers = iter([(2.0e-3, 41.6e-6), (2.0e-3, 41.6e-6)])
+    model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
+    assert len(centres) == 2
+
+
 # Port phasor
 
 F0 = 100e6
