@@ -1,6 +1,7 @@
 model_small: amplitude loop cut at THR and at the OTA's detector input, DC and AC at the balance
 
-* The model writes setting.inc with the balance's throttle current and hold level.
+* The model writes setting.inc with the balance's throttle current and hold level,
+* and startup = 1 where the start-up margin is wanted.
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 .param ac_gate=0 ac_hold=0 ac_throttle=0 ac_port=0
 .include setting.inc
@@ -23,6 +24,10 @@ Vgate xdut.xloop.hold_gate 0 DC {hold} AC {ac_gate}
 * probes: current into the hold node, current across the resonator port
 Ihold 0 xdut.xloop.hold DC 0 AC {ac_hold}
 Iport XO XI DC 0 AC {ac_port}
+
+* gmin 1e-10 (80 pA at 0.8 V) let the start-up operating point solve at 2.75 V
+* and 125 C on the slow process, where the core's Q1 stopped it.
+.options gmin=1e-10
 
 .csparam flow={0.999*fm}
 .csparam fhigh={1.001*fm}
@@ -71,13 +76,15 @@ reset
 ac dec 20 10 100e6
 write mirror.raw i(vcore) v(xi)
 
-* small-signal start-up, throttle off
-alterparam ac_throttle=0
-alterparam ac_port=1
-alterparam throttle=0
-reset
-ac lin 3 $&flow $&fhigh
-write startup.raw v(xi) v(xo)
+* small-signal start-up, throttle off, at the corner only
+if startup > 0
+  alterparam ac_throttle=0
+  alterparam ac_port=1
+  alterparam throttle=0
+  reset
+  ac lin 3 $&flow $&fhigh
+  write startup.raw v(xi) v(xo)
+end
 rusage time
 .endc
 .end

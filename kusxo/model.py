@@ -5,9 +5,13 @@ circuit is characterised with its amplitude loop cut at THR, so the balance is
 where the port resistance equals -R1 and the loop's own throttle current equals
 the throttle current that the bias block was given. Around that balance the
 loop is linear, and its gain follows from the cut blocks' AC responses and the
-resonator's envelope equation. `python3 -m kusxo.model a|b` runs the block
-simulations at signoff's corner, then the transistors' own closed-loop balance
-for comparison, and prints the figures.
+resonator's envelope equation. The port reactance at the balance gives the
+pulling, and in range A the same grid and balance at both supply ends and
+both temperature ends give the pushing and the spread over temperature.
+`python3 -m kusxo.model a|b` runs the block simulations at signoff's corner,
+then the transistors' own closed-loop balance for comparison, and prints the
+figures. With --closed it holds the whole macro either side of each balance
+instead and prints the frequency figures of both.
 """
 
 import argparse
@@ -408,9 +412,10 @@ def transfer_curve(plots):
     return transfer
 
 
-def small_run(bench, spec, throttle, hold, name):
+def small_run(bench, spec, throttle, hold, name, startup=False):
     lines = [
         f".param throttle={throttle:.6g} hold={hold:.6g}",
+        f".csparam startup={int(startup)}",
     ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
     (bench.folder / "transfer.raw").unlink(missing_ok=True)
     bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
@@ -513,7 +518,7 @@ class Balance:
 FITTED = ("resistance", "reactance", "hold", "out", "thr", "gate", "xo", "xi", "swing", "core")
 
 
-def find_balance(bench, spec, center, pins, report, label=""):
+def find_balance(bench, spec, center, pins, report, label="", startup=False):
     """Level runs on a grid around center (motional current, throttle), and the balance there.
 
     A balance more than 1.5 grid steps from the centre in either axis is taken
@@ -521,7 +526,8 @@ def find_balance(bench, spec, center, pins, report, label=""):
     their grid. Corners outside the sign-off set start from tt's guess.
     """
     for attempt in range(2):
-        balance = grid_balance(bench, spec, center, pins, report, label, f"grid{attempt}_" if attempt else "")
+        balance = grid_balance(bench, spec, center, pins, report, label, f"grid{attempt}_" if attempt else "",
+                               startup)
         amplitude_steps = abs(balance.amplitude / center[0] - 1) / spec.amplitude_step
         throttle_steps = abs(balance.throttle - center[1]) / spec.throttle_step
         if max(amplitude_steps, throttle_steps) <= 1.5:
@@ -533,9 +539,10 @@ def find_balance(bench, spec, center, pins, report, label=""):
     return balance
 
 
-def grid_balance(bench, spec, center, pins, report, label, prefix):
+def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False):
     """One level grid and its balance. The loop's static transfer is taken at the
-    grid's centre and again at the first balance, and the balance is solved once more on it."""
+    grid's centre and again at the first balance, and the balance is solved once more
+    on it. With startup, the last run also gives the start-up margin (startup.raw)."""
     amplitude0, throttle0 = center
     amplitudes = (amplitude0 * (1 - spec.amplitude_step), amplitude0 * (1 + spec.amplitude_step))
     rows = []
@@ -551,7 +558,8 @@ def grid_balance(bench, spec, center, pins, report, label, prefix):
 
     transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), f"{prefix}small_0")
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1, center)
-    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle), f"{prefix}small_1")
+    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle), f"{prefix}small_1",
+                         startup)
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
                                         (amplitude, throttle))
     balance = Balance(amplitude, throttle, fits, bench)
@@ -709,7 +717,7 @@ def characterise(bench, spec, report):
     bench.prepare()
 
     # Balance from the motional current and throttle grid
-    corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report)
+    corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report, startup=True)
     amplitude, throttle, fits = corner.amplitude, corner.throttle, corner.fits
 
     # Envelope loop

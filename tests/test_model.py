@@ -121,8 +121,8 @@ def test_condition_rewrites_supply_and_temperature(tmp_path):
 
 def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     runs = []
-    def find(bench, spec, center, pins, report, label=""):
-        runs.append((bench.supply, bench.temperature, center))
+    def find(bench, spec, center, pins, report, label="", startup=False):
+        runs.append((bench.supply, bench.temperature, center, startup))
         return balance_with_reactance(-160.0)
     monkeypatch.setattr(model, "find_balance", find)
     header = ".temp 125\n.param vdd=2.25\n"
@@ -133,6 +133,8 @@ def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     assert balances["low"] is corner and balances["hot"] is corner
     assert sorted(run[:2] for run in runs) == [(2.25, -40), (2.75, 125)]
     assert all(run[2] == (2.5e-3, 38e-6) for run in runs)
+    # the start-up margin is the corner's own, so no condition asks for it
+    assert not any(run[3] for run in runs)
 
 
 def test_closed_balance_between_two_levels():
@@ -170,7 +172,7 @@ def test_balance_far_from_its_grid_runs_a_second_grid(monkeypatch, tmp_path):
     spec = model.RANGES["a"]
     centres = []
     answers = iter([(2.0e-3 * 1.10, 40e-6), (2.0e-3 * 1.11, 40.5e-6)])
-    def grid(bench, spec, center, pins, report, label, prefix):
+    def grid(bench, spec, center, pins, report, label, prefix, startup=False):
         centres.append((center, prefix))
         amplitude, throttle = next(answers)
         return balance_with_reactance(-165.0, amplitude, throttle)
