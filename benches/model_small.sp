@@ -1,7 +1,7 @@
 model_small: amplitude loop cut at THR and at the OTA's detector input, DC and AC at the balance
 
 * The model writes setting.inc with the balance's throttle current and hold level,
-* and startup = 1 where the start-up margin is wanted.
+* a nodeset for the pins, and startup = 1 where the start-up margin is wanted.
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 .param ac_gate=0 ac_hold=0 ac_throttle=0 ac_port=0
 .include setting.inc
@@ -59,6 +59,7 @@ reset
 op
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 unset appendwrite
+write pins.raw v(xo) v(xi)
 
 * loop blocks, one source at a time
 alterparam ac_gate=1

@@ -264,6 +264,18 @@ RANGES = {
 }
 
 
+GUESS_TEMPERATURES = {"tt": 27, "slow_hot": 125, "slow_cold": -40, "fast_cold": -40}
+
+
+def starting_point(spec, corner, temperature):
+    """The corner's own guess, or else tt's motional current and throttle with the pins of
+    the sign-off corner nearest in temperature, because the pins follow VBE."""
+    if corner in spec.guesses:
+        return spec.guesses[corner]
+    nearest = min(GUESS_TEMPERATURES, key=lambda name: abs(GUESS_TEMPERATURES[name] - temperature))
+    return spec.guesses["tt"][:2] + spec.guesses[nearest][2:]
+
+
 class Bench:
     """The corner's header and netlist, and a folder to run decks in."""
 
@@ -336,7 +348,7 @@ def setting(spec, lines):
 
 def level_run(bench, spec, throttle, amplitudes, presets, index):
     tupper = math.ceil(spec.level_time * spec.f0) / spec.f0
-    tstep = 1 / (spec.f0 * points(bench, spec, buffer=False))
+    tstep = 1 / (spec.f0 * spec.points)
     lines = [
         f".param throttle={throttle:.9g} lower={amplitudes[0]:.9g} upper={amplitudes[1]:.9g}",
         f".param tupper={tupper:.12g} xo0={presets[0]:.6g} xi0={presets[1]:.6g}",
@@ -373,12 +385,6 @@ def level_rows(plot, spec, throttle, tupper):
     return rows
 
 
-def points(bench, spec, buffer=True):
-    """Time points a cycle. Cold at the high supply, the buffer's output pair stalls the
-    run at 50, as in the balance benches, so runs with the buffer take twice as many."""
-    return 2 * spec.points if buffer and bench.temperature < -10 and bench.supply > 2.5 else spec.points
-
-
 def response(plot, vector, frequency):
     """A complex AC vector on the model's frequency grid, held flat outside the sweep."""
     if not plot.is_complex:
@@ -412,9 +418,13 @@ def transfer_curve(plots):
     return transfer
 
 
-def small_run(bench, spec, throttle, hold, name, startup=False):
+def small_run(bench, spec, throttle, hold, pins, name, startup=False):
+    """Operating points and AC runs of the cut loop. The pins start from a nodeset, because
+    in range B at 2.75 V and 125 C on the slow process every operating point failed
+    from zero (Q1's self-heating)."""
     lines = [
         f".param throttle={throttle:.6g} hold={hold:.6g}",
+        f".nodeset v(xo)={pins[0]:.4g} v(xi)={pins[1]:.4g}",
         f".csparam startup={int(startup)}",
     ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
     (bench.folder / "transfer.raw").unlink(missing_ok=True)
@@ -429,14 +439,14 @@ BANDGAP_NODESET = (".nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72"
                    " v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266")
 
 
-def held_run(bench, spec, levels, holds, presets, buffer, name, per_cycle=None):
+def held_run(bench, spec, levels, holds, presets, buffer, name):
     """The macro closed as built, with the motional current held at two levels in turn.
 
     Returns the time, the port voltage and current, and the end of each level.
     """
     tupper = math.ceil(holds[0] * spec.f0) / spec.f0
     tstop = tupper + math.ceil(holds[1] * spec.f0) / spec.f0
-    tstep = 1 / (spec.f0 * (per_cycle or points(bench, spec, buffer)))
+    tstep = 1 / (spec.f0 * spec.points)
     lines = [
         f".param lower={levels[0]:.9g} upper={levels[1]:.9g} tupper={tupper:.12g}",
         ".param " + " ".join(f"{key}0={value:.6g}" for key, value in presets.items()),
@@ -522,21 +532,23 @@ def find_balance(bench, spec, center, pins, report, label="", startup=False):
     """Level runs on a grid around center (motional current, throttle), and the balance there.
 
     A balance more than 1.5 grid steps from the centre in either axis is taken
-    as the centre of a second grid, because the bilinear fits hold only near
-    their grid. Corners outside the sign-off set start from tt's guess.
+    as the centre of another grid, at most 3 steps away in each axis, because
+    the bilinear fits hold only near their grid. A balance still off its grid
+    after three grids fails the run.
     """
-    for attempt in range(2):
+    for attempt in range(3):
         balance = grid_balance(bench, spec, center, pins, report, label, f"grid{attempt}_" if attempt else "",
                                startup)
-        amplitude_steps = abs(balance.amplitude / center[0] - 1) / spec.amplitude_step
-        throttle_steps = abs(balance.throttle - center[1]) / spec.throttle_step
-        if max(amplitude_steps, throttle_steps) <= 1.5:
-            break
-        report(f"{label}the balance lies {amplitude_steps:.3g} amplitude and {throttle_steps:.3g} throttle"
-               " steps from the grid's centre" + (", so the grid is run again around it" if not attempt else ""))
-        center = (balance.amplitude, balance.throttle)
+        amplitude_steps = (balance.amplitude / center[0] - 1) / spec.amplitude_step
+        throttle_steps = (balance.throttle - center[1]) / spec.throttle_step
+        if max(abs(amplitude_steps), abs(throttle_steps)) <= 1.5:
+            return balance
+        report(f"{label}the balance lies {amplitude_steps:+.3g} amplitude and {throttle_steps:+.3g} throttle"
+               " steps from the grid's centre")
+        center = (center[0] * (1 + spec.amplitude_step * max(-3, min(3, amplitude_steps))),
+                  center[1] + spec.throttle_step * max(-3, min(3, throttle_steps)))
         pins = (balance.value("xo"), balance.value("xi"))
-    return balance
+    raise ModelError(f"{label}no balance within 1.5 steps of any of three level grids")
 
 
 def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False):
@@ -556,10 +568,12 @@ def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False
     y = [row["throttle"] for row in rows]
     fits = {key: bilinear(x, y, [row[key] for row in rows]) for key in FITTED}
 
-    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), f"{prefix}small_0")
+    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), pins,
+                         f"{prefix}small_0")
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1, center)
-    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle), f"{prefix}small_1",
-                         startup)
+    transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle),
+                         (evaluate(fits["xo"], amplitude, throttle), evaluate(fits["xi"], amplitude, throttle)),
+                         f"{prefix}small_1", startup)
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
                                         (amplitude, throttle))
     balance = Balance(amplitude, throttle, fits, bench)
@@ -579,10 +593,14 @@ def frequency_conditions(bench, spec, corner, report):
 
     Each condition runs the corner's level grid again, centred on the corner's
     balance, so that its reactance comes from its own large-signal balance. A
-    condition that is the corner itself takes the corner's balance.
+    condition that is the corner itself takes the corner's balance. The pins
+    start at the corner's means moved by the change of their operating point,
+    because a level run that starts 0.15 V off (125 C to -40 C) still rang after
+    1.5 us and put the balance ten throttle steps away.
     """
     pins = (corner.value("xo"), corner.value("xi"))
     center = (corner.amplitude, corner.throttle)
+    reference = operating_pins(corner.bench)
     conditions = [(name, supply, bench.temperature) for name, supply in SUPPLIES.items()]
     conditions += [(name, bench.supply, temperature) for name, temperature in TEMPERATURES.items()]
     balances = {}
@@ -591,8 +609,16 @@ def frequency_conditions(bench, spec, corner, report):
             balances[name] = corner
             continue
         other = bench.condition(name, supply, temperature)
-        balances[name] = find_balance(other, spec, center, pins, report, f"{supply:g} V, {temperature:g} C: ")
+        small_run(other, spec, corner.throttle, corner.value("hold"), pins, "pins")
+        moved = [pin + now - before for pin, now, before in zip(pins, operating_pins(other), reference)]
+        balances[name] = find_balance(other, spec, center, moved, report, f"{supply:g} V, {temperature:g} C: ")
     return balances
+
+
+def operating_pins(bench):
+    """XO and XI at the operating point of the bench's last small run."""
+    plot = bench.read("pins.raw")
+    return float(plot["v(xo)"][0]), float(plot["v(xi)"][0])
 
 
 def pushing_and_spread(corner, pullings):
@@ -642,8 +668,7 @@ def closed_pair(spec, balance, report, label):
     bench = balance.bench
     levels = (balance.amplitude * (1 - CLOSED_SPREAD), balance.amplitude * (1 + CLOSED_SPREAD))
     presets = {key: balance.value(key) for key in PRESETS}
-    t, port, current, stops = held_run(bench, spec, levels, (CLOSED_HOLD, CLOSED_HOLD), presets, True,
-                                       "closed", spec.points)
+    t, port, current, stops = held_run(bench, spec, levels, (CLOSED_HOLD, CLOSED_HOLD), presets, True, "closed")
     figures = [port_figures(t, port, current, spec.f0, stop - CLOSED_WINDOW, stop) for stop in stops]
     for amplitude, impedance in figures:
         report(f"{label}closed loop at {amplitude * 1e3:.4g} mA: {impedance.real:.4g}"
@@ -655,7 +680,7 @@ def closed_pair(spec, balance, report, label):
 
 def closed_reference(bench, spec, report):
     """The model's frequency figures against closed-loop pairs at the corner and each condition."""
-    amplitude0, throttle0, xo0, xi0 = spec.guesses.get(bench.corner, spec.guesses["tt"])
+    amplitude0, throttle0, xo0, xi0 = starting_point(spec, bench.corner, bench.temperature)
     bench.prepare()
     corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report)
     balances = frequency_conditions(bench, spec, corner, report)
@@ -712,8 +737,7 @@ def corner_frequency(frequency, gain):
 
 def characterise(bench, spec, report):
     """Block simulations and the model's figures, in the order of their use."""
-    guess = spec.guesses.get(bench.corner, spec.guesses["tt"])
-    amplitude0, throttle0, xo0, xi0 = guess
+    amplitude0, throttle0, xo0, xi0 = starting_point(spec, bench.corner, bench.temperature)
     bench.prepare()
 
     # Balance from the motional current and throttle grid

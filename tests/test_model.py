@@ -122,19 +122,38 @@ def test_condition_rewrites_supply_and_temperature(tmp_path):
 def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     runs = []
     def find(bench, spec, center, pins, report, label="", startup=False):
-        runs.append((bench.supply, bench.temperature, center, startup))
+        runs.append((bench.supply, bench.temperature, center, startup, pins))
         return balance_with_reactance(-160.0)
+    # operating points 0.2 V higher at -40 C than at the corner (125 C)
+    def operating(bench):
+        return (0.80, 0.75) if bench is None else (1.00, 0.95) if bench.temperature < 0 else (0.82, 0.76)
     monkeypatch.setattr(model, "find_balance", find)
+    monkeypatch.setattr(model, "small_run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(model, "operating_pins", operating)
     header = ".temp 125\n.param vdd=2.25\n"
     netlist = (model.ROOT / "cells" / "kusxo_loop.spice").read_text()
     bench = model.Bench(tmp_path, header, netlist, "slow_hot", 125, 2.25)
     corner = balance_with_reactance(-165.0, 2.5e-3, 38e-6)
+    corner.fits["xo"] = np.array([0.6, 0, 0, 0])
+    corner.fits["xi"] = np.array([0.57, 0, 0, 0])
     balances = model.frequency_conditions(bench, model.RANGES["a"], corner, print)
     assert balances["low"] is corner and balances["hot"] is corner
     assert sorted(run[:2] for run in runs) == [(2.25, -40), (2.75, 125)]
     assert all(run[2] == (2.5e-3, 38e-6) for run in runs)
     # the start-up margin is the corner's own, so no condition asks for it
     assert not any(run[3] for run in runs)
+    # the pins move with their operating point
+    pins = {run[1]: run[4] for run in runs}
+    assert pins[-40] == pytest.approx((0.8, 0.77)) and pins[125] == pytest.approx((0.62, 0.58))
+
+
+def test_starting_point_of_a_corner_off_the_sign_off_set():
+    spec = model.RANGES["a"]
+    assert model.starting_point(spec, "slow_hot", 125) == spec.guesses["slow_hot"]
+    cold = model.starting_point(spec, "tt_cold", -40)
+    assert cold[:2] == spec.guesses["tt"][:2] and cold[2:] == spec.guesses["slow_cold"][2:]
+    assert model.starting_point(spec, "fast_hot_high", 125)[2:] == spec.guesses["slow_hot"][2:]
+    assert model.starting_point(spec, "tt_high", 27) == spec.guesses["tt"]
 
 
 def test_closed_balance_between_two_levels():
@@ -168,29 +187,35 @@ def test_check_drift_between_windows():
     assert model.balance_drift(last, last, 18.3, 2.1e-3) == 0
 
 
-def test_balance_far_from_its_grid_runs_a_second_grid(monkeypatch, tmp_path):
+def test_balance_far_from_its_grid_runs_another_grid(monkeypatch):
     spec = model.RANGES["a"]
-    centres = []
-    answers = iter([(2.0e-3 * 1.10, 40e-6), (2.0e-3 * 1.11, 40.5e-6)])
+    centres, answers = [], []
     def grid(bench, spec, center, pins, report, label, prefix, startup=False):
         centres.append((center, prefix))
-        amplitude, throttle = next(answers)
+        amplitude, throttle = answers.pop(0)
         return balance_with_reactance(-165.0, amplitude, throttle)
     monkeypatch.setattr(model, "grid_balance", grid)
     notes = []
-    balance = model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
     # 10% is 1.67 amplitude steps of 6%, so the second grid is centred on the first balance
-    assert centres == [((2.0e-3, 40e-6), ""), ((2.2e-3, 40e-6), "grid1_")]
-    assert balance.amplitude == pytest.approx(2.22e-3) and "run again" in notes[0]
+    answers[:] = [(2.0e-3 * 1.10, 40e-6), (2.0e-3 * 1.11, 40.5e-6)]
+    balance = model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
+    assert centres[0] == ((2.0e-3, 40e-6), "") and centres[1][1] == "grid1_"
+    assert centres[1][0] == pytest.approx((2.2e-3, 40e-6))
+    assert balance.amplitude == pytest.approx(2.22e-3) and "steps from the grid" in notes[0]
+    # a balance ten throttle steps away moves the grid by three steps only
+    centres.clear()
+    answers[:] = [(2.0e-3, 30e-6), (2.0e-3, 37.5e-6)]
+    model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
+    assert centres[1][0] == pytest.approx((2.0e-3, 37e-6))
     # within 1.5 steps in both axes one grid is enough
     centres.clear()
-    answers = iter([(2.0e-3 * 1.08, 41.4e-6)])
+    answers[:] = [(2.0e-3 * 1.08, 41.4e-6)]
     model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
     assert len(centres) == 1
-    centres.clear()
-    answers = iter([(2.0e-3, 41.6e-6), (2.0e-3, 41.6e-6)])
-    model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
-    assert len(centres) == 2
+    # off the grid three times fails
+    answers[:] = [(2.0e-3, 30e-6)] * 3
+    with pytest.raises(ModelError, match="three level grids"):
+        model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
 
 
 # Port phasor

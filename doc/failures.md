@@ -147,6 +147,52 @@ reactance (tt, dev runs).
 stopped with "timestep too small" in the buffer's output npn at 50 points a
 cycle, as balance_a did. Fix: 100 points a cycle when cold at the high supply.
 
+**Twin blind to the balance amplitude.** Pushing and the spread over
+temperature came from the small-signal twin of the balance, whose core current
+is set by a throttle sweep and not by the large-signal balance at each
+condition. It read 0.008 ppm of pushing and 0.015 to 0.034 ppm over temperature,
+while closed-loop balances of the whole macro moved the balance amplitude from
+2.09 to 2.15 mA over the supply and from 2.01 to 2.28 mA over temperature (tt).
+Fix: the level grid and its balance are run again at both supply ends and both
+temperature ends, and each condition's pulling comes from its own balance
+reactance. At tt this gives 0.025 ppm and 0.235 ppm against 0.012 ppm and
+0.244 ppm from closed-loop pairs with the buffer (make closed).
+
+**Phasor window past the record.** The check run's last window ended at the
+run's stop time, and ngspice writes the last time point rounded to six digits,
+4 ps short of it, so the model stopped with "no whole cycle". Fix: an end up to
+a hundredth of a cycle past the record is read at the record's end.
+
+**Buffer left out of the frequency figures.** The level runs carry only the
+buffer's load, without the preamplifier's bases. Closed-loop pairs at tt read
+62.606 and 62.618 ppm at 2.25 and 2.75 V with the buffer and 62.666 and
+62.690 ppm without it, so the buffer takes about 0.06 ppm off the pulling and
+0.012 ppm off the pushing. The model read 62.657 and 62.682 ppm, within
+0.01 ppm of the pair without the buffer (dev runs, 6 us holds at 1.5% either
+side of the model's balance). Not mended, because the difference stays under
+the 0.02 ppm that the comparison allows.
+
+**Grid off its balance.** The level grid was centred on starting points from
+an older run, and the balance lay up to 2.6 throttle steps from the centre, so
+the fits' slopes were secants taken beside it. At fast_cold the hold level fell
+1.6 mV a uA over the old grid and 1.9 mV a uA around the balance, and
+loop_pm_a read 59.8 deg from the old grid and 50.0 deg from a centred one
+(dev runs of the same code). The corner's own pulling moved by 0.045 ppm.
+Fix: the starting points are the model's balances of the CI run of 6b49f0c,
+and a balance more than 1.5 steps from the centre is taken as the centre of a
+second grid.
+
+**Start-up point at 2.75 V and 125 C.** On the slow process the small run's
+start-up operating point (throttle off) stopped with "timestep too small" in
+the core's Q1. Fix: gmin 1e-10 in the small runs, as in the balance decks, and
+the start-up margin is taken at the corner only.
+
+**Check run ending mid-ring.** The check holds each level 2.2 us in range A
+and 1.0 and 1.2 us in range B, and the closed loop still rings at the end. The
+bench now prints check_drift_pct, the change of the transistors' balance
+between the last two windows. It read 0.2 to 0.5% in range A and 0.7 to 1.7% in
+range B at the sign-off corners, against the 15% that agree_a and agree_b allow.
+
 ## Operating conditions
 
 **Swing follows IREF at the crossing corners.** The buffer's tail reference was
