@@ -287,6 +287,7 @@ class Bench:
         self.corner = corner
         self.temperature = temperature
         self.supply = supply
+        self.operating = None
 
     def deck(self, name):
         return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
@@ -418,17 +419,24 @@ def transfer_curve(plots):
     return transfer
 
 
-def small_run(bench, spec, throttle, hold, pins, name, startup=False):
-    """Operating points and AC runs of the cut loop. The pins start from a nodeset, because
-    in range B at 2.75 V and 125 C on the slow process every operating point failed
-    from zero (Q1's self-heating)."""
+def small_run(bench, spec, throttle, hold, guess, name, startup=False):
+    """Operating points and AC runs of the cut loop.
+
+    XO and XI start from a nodeset at the bench's last operating point, or at
+    guess before its first. In range B at 2.75 V and 125 C on the slow process
+    every operating point failed from zero, and in range A there one failed
+    from the pins' oscillating means, 0.09 V under their operating point.
+    """
+    start = bench.operating or guess
     lines = [
         f".param throttle={throttle:.6g} hold={hold:.6g}",
-        f".nodeset v(xo)={pins[0]:.4g} v(xi)={pins[1]:.4g}",
+        f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}",
         f".csparam startup={int(startup)}",
     ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
     (bench.folder / "transfer.raw").unlink(missing_ok=True)
     bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
+    plot = bench.read("pins.raw")
+    bench.operating = (float(plot["v(xo)"][0]), float(plot["v(xi)"][0]))
     return transfer_curve(rawfile.read_all(bench.folder / "transfer.raw"))
 
 
@@ -600,7 +608,7 @@ def frequency_conditions(bench, spec, corner, report):
     """
     pins = (corner.value("xo"), corner.value("xi"))
     center = (corner.amplitude, corner.throttle)
-    reference = operating_pins(corner.bench)
+    reference = corner.bench.operating
     conditions = [(name, supply, bench.temperature) for name, supply in SUPPLIES.items()]
     conditions += [(name, bench.supply, temperature) for name, temperature in TEMPERATURES.items()]
     balances = {}
@@ -609,16 +617,12 @@ def frequency_conditions(bench, spec, corner, report):
             balances[name] = corner
             continue
         other = bench.condition(name, supply, temperature)
+        other.operating = reference
         small_run(other, spec, corner.throttle, corner.value("hold"), pins, "pins")
-        moved = [pin + now - before for pin, now, before in zip(pins, operating_pins(other), reference)]
+        moved = [pin + now - before for pin, now, before in zip(pins, other.operating, reference)]
         balances[name] = find_balance(other, spec, center, moved, report, f"{supply:g} V, {temperature:g} C: ")
     return balances
 
-
-def operating_pins(bench):
-    """XO and XI at the operating point of the bench's last small run."""
-    plot = bench.read("pins.raw")
-    return float(plot["v(xo)"][0]), float(plot["v(xi)"][0])
 
 
 def pushing_and_spread(corner, pullings):

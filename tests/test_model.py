@@ -124,16 +124,20 @@ def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     def find(bench, spec, center, pins, report, label="", startup=False):
         runs.append((bench.supply, bench.temperature, center, startup, pins))
         return balance_with_reactance(-160.0)
-    # operating points 0.2 V higher at -40 C than at the corner (125 C)
-    def operating(bench):
-        return (0.80, 0.75) if bench is None else (1.00, 0.95) if bench.temperature < 0 else (0.82, 0.76)
+    # operating points 0.2 V higher at -40 C than at the corner (125 C); each
+    # condition's first run starts from the corner's
+    starts = []
+    def small(bench, *args, **kwargs):
+        starts.append(bench.operating)
+        bench.operating = (1.00, 0.95) if bench.temperature < 0 else (0.82, 0.76)
     monkeypatch.setattr(model, "find_balance", find)
-    monkeypatch.setattr(model, "small_run", lambda *args, **kwargs: None)
-    monkeypatch.setattr(model, "operating_pins", operating)
+    monkeypatch.setattr(model, "small_run", small)
     header = ".temp 125\n.param vdd=2.25\n"
     netlist = (model.ROOT / "cells" / "kusxo_loop.spice").read_text()
     bench = model.Bench(tmp_path, header, netlist, "slow_hot", 125, 2.25)
     corner = balance_with_reactance(-165.0, 2.5e-3, 38e-6)
+    corner.bench = bench
+    bench.operating = (0.80, 0.75)
     corner.fits["xo"] = np.array([0.6, 0, 0, 0])
     corner.fits["xi"] = np.array([0.57, 0, 0, 0])
     balances = model.frequency_conditions(bench, model.RANGES["a"], corner, print)
@@ -145,6 +149,7 @@ def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     # the pins move with their operating point
     pins = {run[1]: run[4] for run in runs}
     assert pins[-40] == pytest.approx((0.8, 0.77)) and pins[125] == pytest.approx((0.62, 0.58))
+    assert starts == [(0.80, 0.75), (0.80, 0.75)]
 
 
 def test_starting_point_of_a_corner_off_the_sign_off_set():

@@ -182,10 +182,23 @@ Fix: the starting points are the model's balances of the CI run of 6b49f0c,
 and a balance more than 1.5 steps from the centre is taken as the centre of a
 second grid.
 
-**Start-up point at 2.75 V and 125 C.** On the slow process the small run's
+**Operating points at 2.75 V and 125 C.** On the slow process the small run's
 start-up operating point (throttle off) stopped with "timestep too small" in
-the core's Q1. Fix: gmin 1e-10 in the small runs, as in the balance decks, and
-the start-up margin is taken at the corner only.
+the core's Q1 in range A, and in range B every operating point of the small run
+failed from zero. A nodeset at the pins' oscillating means, 0.09 V under their
+operating point, then failed range A's second small run. Fix: gmin 1e-10 in the
+small runs, as in the balance decks, a nodeset for XO and XI at the last
+operating point of the same bench (the guess before the first), and the
+start-up margin taken at the corner only.
+
+**Condition grids from the corner's pins.** The condition runs first started
+their pins at the corner's means. At fast_hot_high (125 C) the -40 C condition
+started XO and XI about 0.15 V off, the first level still rang at 1.5 us, and
+the fits put the balance ten throttle steps away. A second grid there starved
+the core and the pulling came out 1.4 ppm off the fast_cold corner's own. Fix:
+the pins start at the corner's means moved by the change of their operating
+point between the corner and the condition, a new grid moves at most three
+steps, and a balance still off its grid after three grids fails the run.
 
 **Check run ending mid-ring.** The check holds each level 2.2 us in range A
 and 1.0 and 1.2 us in range B, and the closed loop still rings at the end. The
