@@ -35,31 +35,18 @@ Iport XO XI DC 0 AC {ac_port}
 set filetype=binary
 
 * throttle current against the hold level
-* Five operating points, because a DC sweep here falls back to gmin stepping at
-* every step and takes a minute.
+* An operating point at the hold level, then DC sweeps down and up from it. Each
+* operating point after a reset starts afresh, and at 2.75 V and 125 C on the
+* slow process those below the hold level failed in the core's Q1, while a sweep
+* carries on from its solved first point.
+op
+write pins.raw v(xo) v(xi)
+dc Vgate $&hold_mid $&hold_low $&hold_down
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 set appendwrite
-alterparam hold=$&hold_1
-reset
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_2
-reset
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_4
-reset
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_5
-reset
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_3
-reset
-op
+dc Vgate $&hold_mid $&hold_high $&hold_up
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 unset appendwrite
-write pins.raw v(xo) v(xi)
 
 * loop blocks, one source at a time
 alterparam ac_gate=1

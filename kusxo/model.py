@@ -404,11 +404,15 @@ TRANSFER_STEPS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 
 
 def transfer_curve(plots):
-    """The loop's throttle current against its detector-side gate level, from operating points."""
-    points = sorted((float(p["v(xdut.xloop.hold_gate)"][0]), -float(p["i(vloop)"][0])) for p in plots)
-    level, returned = np.array(points).T
-    if len(points) != len(TRANSFER_STEPS) or np.any(np.diff(level) <= 0):
-        raise ModelError(f"the transfer runs hold {len(points)} points, not {len(TRANSFER_STEPS)} distinct ones")
+    """The loop's throttle current against its detector-side gate level, from DC sweeps
+    that may share their first point."""
+    found = {}
+    for plot in plots:
+        for level, current in zip(plot["v(xdut.xloop.hold_gate)"], plot["i(vloop)"]):
+            found[round(float(level), 9)] = -float(current)
+    if len(found) != len(TRANSFER_STEPS):
+        raise ModelError(f"the transfer runs hold {len(found)} distinct points, not {len(TRANSFER_STEPS)}")
+    level, returned = np.array(sorted(found.items())).T
     # linear past the ends, so that Newton's method sees a slope there too
     def transfer(v):
         if v < level[0]:
@@ -432,7 +436,9 @@ def small_run(bench, spec, throttle, hold, guess, name, startup=False):
         f".param throttle={throttle:.6g} hold={hold:.6g}",
         f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}",
         f".csparam startup={int(startup)}",
-    ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
+        f".csparam hold_mid={hold:.6g} hold_low={hold + TRANSFER_STEPS[0]:.6g} hold_high={hold + TRANSFER_STEPS[-1]:.6g}",
+        f".csparam hold_down={TRANSFER_STEPS[0] / 2:.6g} hold_up={TRANSFER_STEPS[-1] / 2:.6g}",
+    ]
     (bench.folder / "transfer.raw").unlink(missing_ok=True)
     bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
     plot = bench.read("pins.raw")
@@ -536,27 +542,27 @@ class Balance:
 FITTED = ("resistance", "reactance", "hold", "out", "thr", "gate", "xo", "xi", "swing", "core")
 
 
-def find_balance(bench, spec, center, pins, report, label="", startup=False):
+def find_balance(bench, spec, center, pins, report, label="", startup=False, tolerance=1.5):
     """Level runs on a grid around center (motional current, throttle), and the balance there.
 
-    A balance more than 1.5 grid steps from the centre in either axis is taken
-    as the centre of another grid, at most 3 steps away in each axis, because
-    the bilinear fits hold only near their grid. A balance still off its grid
-    after three grids fails the run.
+    A balance more than tolerance grid steps from the centre in either axis is
+    taken as the centre of another grid, at most 3 steps away in each axis,
+    because the bilinear fits hold only near their grid. A balance still off its
+    grid after three grids fails the run.
     """
     for attempt in range(3):
         balance = grid_balance(bench, spec, center, pins, report, label, f"grid{attempt}_" if attempt else "",
                                startup)
         amplitude_steps = (balance.amplitude / center[0] - 1) / spec.amplitude_step
         throttle_steps = (balance.throttle - center[1]) / spec.throttle_step
-        if max(abs(amplitude_steps), abs(throttle_steps)) <= 1.5:
+        if max(abs(amplitude_steps), abs(throttle_steps)) <= tolerance:
             return balance
         report(f"{label}the balance lies {amplitude_steps:+.3g} amplitude and {throttle_steps:+.3g} throttle"
                " steps from the grid's centre")
         center = (center[0] * (1 + spec.amplitude_step * max(-3, min(3, amplitude_steps))),
                   center[1] + spec.throttle_step * max(-3, min(3, throttle_steps)))
         pins = (balance.value("xo"), balance.value("xi"))
-    raise ModelError(f"{label}no balance within 1.5 steps of any of three level grids")
+    raise ModelError(f"{label}no balance within {tolerance:g} steps of any of three level grids")
 
 
 def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False):
@@ -590,6 +596,9 @@ def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False
            f" pulling {balance.pulling(spec):.5g} ppm")
     return balance
 
+
+# Largest distance in grid steps between a corner's balance and its grid's centre
+CORNER_TOLERANCE = 0.5
 
 # Operating range ends, by the names that the figures carry
 SUPPLIES = {"low": 2.25, "high": 2.75}
@@ -745,7 +754,12 @@ def characterise(bench, spec, report):
     bench.prepare()
 
     # Balance from the motional current and throttle grid
-    corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report, startup=True)
+    # The loop's gain comes from the fits' slopes, which are secants across the
+    # grid, so the corner's grid must sit on its balance. At fast_cold the hold
+    # level fell 1.6 mV a uA over a grid 1.5 throttle steps off and 1.9 mV a uA
+    # around the balance, and loop_pm_a moved from 59.8 to 50.0 deg.
+    corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report, startup=True,
+                          tolerance=CORNER_TOLERANCE)
     amplitude, throttle, fits = corner.amplitude, corner.throttle, corner.fits
 
     # Envelope loop

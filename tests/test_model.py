@@ -221,6 +221,31 @@ def test_balance_far_from_its_grid_runs_another_grid(monkeypatch):
     answers[:] = [(2.0e-3, 30e-6)] * 3
     with pytest.raises(ModelError, match="three level grids"):
         model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append)
+    # a corner's grid must sit within half a step
+    centres.clear()
+    answers[:] = [(2.0e-3, 40.7e-6), (2.0e-3, 40.75e-6)]
+    model.find_balance(None, spec, (2.0e-3, 40e-6), (0.7, 0.7), notes.append, tolerance=0.5)
+    assert len(centres) == 2 and centres[1][0] == pytest.approx((2.0e-3, 40.7e-6))
+
+
+class SweepPlot:
+    def __init__(self, levels, currents):
+        self.vectors = {"v(xdut.xloop.hold_gate)": np.array(levels), "i(vloop)": np.array(currents)}
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def test_transfer_from_two_sweeps_sharing_their_start():
+    # the loop returns 2 mA a volt above 0.3 V, into its probe as a negative current
+    down = SweepPlot([0.35, 0.335, 0.32], [-2e-3 * (v - 0.3) for v in (0.35, 0.335, 0.32)])
+    up = SweepPlot([0.35, 0.365, 0.38], [-2e-3 * (v - 0.3) for v in (0.35, 0.365, 0.38)])
+    transfer = model.transfer_curve([down, up])
+    assert transfer(0.357) == pytest.approx(2e-3 * 0.057)
+    # linear past both ends
+    assert transfer(0.4) == pytest.approx(2e-3 * 0.1) and transfer(0.31) == pytest.approx(2e-3 * 0.01)
+    with pytest.raises(ModelError, match="4 distinct"):
+        model.transfer_curve([down, SweepPlot([0.35, 0.365], [-1e-4, -1.3e-4])])
 
 
 # Port phasor

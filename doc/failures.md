@@ -178,9 +178,11 @@ the fits' slopes were secants taken beside it. At fast_cold the hold level fell
 1.6 mV a uA over the old grid and 1.9 mV a uA around the balance, and
 loop_pm_a read 59.8 deg from the old grid and 50.0 deg from a centred one
 (dev runs of the same code). The corner's own pulling moved by 0.045 ppm.
-Fix: the starting points are the model's balances of the CI run of 6b49f0c,
-and a balance more than 1.5 steps from the centre is taken as the centre of a
-second grid.
+The same code put slow_hot_high's loop_pm_a at 103.2 and 112.7 deg from two
+grids within 1.5 steps of the balance. Fix: the starting points are the model's
+balances of the CI run of 6b49f0c, and a corner whose balance lies more than
+half a step from its grid's centre runs another grid around it. The conditions,
+whose reactance does not lean on the slopes, allow 1.5 steps.
 
 **Operating points at 2.75 V and 125 C.** On the slow process the small run's
 start-up operating point (throttle off) stopped with "timestep too small" in
@@ -189,7 +191,9 @@ failed from zero. A nodeset at the pins' oscillating means, 0.09 V under their
 operating point, then failed range A's second small run. Fix: gmin 1e-10 in the
 small runs, as in the balance decks, a nodeset for XO and XI at the last
 operating point of the same bench (the guess before the first), and the
-start-up margin taken at the corner only.
+start-up margin taken at the corner only. The transfer's operating points
+below the hold level still failed there after a reset, so they are now DC
+sweeps down and up from the operating point at the hold level.
 
 **Condition grids from the corner's pins.** The condition runs first started
 their pins at the corner's means. At fast_hot_high (125 C) the -40 C condition
