@@ -35,16 +35,25 @@ Iport XO XI DC 0 AC {ac_port}
 set filetype=binary
 
 * throttle current against the hold level
-* An operating point at the hold level, then DC sweeps down and up from it. Each
-* operating point after a reset starts afresh, and at 2.75 V and 125 C on the
-* slow process those below the hold level failed in the core's Q1, while a sweep
-* carries on from its solved first point.
+* An operating point at the hold level, then the gate stepped down and up from it
+* with alter, which starts each point from the last solution. After a reset the
+* points below the hold level failed in the core's Q1 at 2.75 V and 125 C on the
+* slow process, and a DC sweep there failed its last point.
 op
 write pins.raw v(xo) v(xi)
-dc Vgate $&hold_mid $&hold_low $&hold_down
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 set appendwrite
-dc Vgate $&hold_mid $&hold_high $&hold_up
+alter vgate dc = $&hold_2
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alter vgate dc = $&hold_1
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alter vgate dc = $&hold_4
+op
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+alter vgate dc = $&hold_5
+op
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 unset appendwrite
 

@@ -404,8 +404,8 @@ TRANSFER_STEPS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 
 
 def transfer_curve(plots):
-    """The loop's throttle current against its detector-side gate level, from DC sweeps
-    that may share their first point."""
+    """The loop's throttle current against its detector-side gate level, from operating
+    points, a level given twice counted once."""
     found = {}
     for plot in plots:
         for level, current in zip(plot["v(xdut.xloop.hold_gate)"], plot["i(vloop)"]):
@@ -436,9 +436,7 @@ def small_run(bench, spec, throttle, hold, guess, name, startup=False):
         f".param throttle={throttle:.6g} hold={hold:.6g}",
         f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}",
         f".csparam startup={int(startup)}",
-        f".csparam hold_mid={hold:.6g} hold_low={hold + TRANSFER_STEPS[0]:.6g} hold_high={hold + TRANSFER_STEPS[-1]:.6g}",
-        f".csparam hold_down={TRANSFER_STEPS[0] / 2:.6g} hold_up={TRANSFER_STEPS[-1] / 2:.6g}",
-    ]
+    ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
     (bench.folder / "transfer.raw").unlink(missing_ok=True)
     bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
     plot = bench.read("pins.raw")

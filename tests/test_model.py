@@ -236,7 +236,7 @@ class SweepPlot:
         return self.vectors[name]
 
 
-def test_transfer_from_two_sweeps_sharing_their_start():
+def test_transfer_counts_a_repeated_level_once():
     # the loop returns 2 mA a volt above 0.3 V, into its probe as a negative current
     down = SweepPlot([0.35, 0.335, 0.32], [-2e-3 * (v - 0.3) for v in (0.35, 0.335, 0.32)])
     up = SweepPlot([0.35, 0.365, 0.38], [-2e-3 * (v - 0.3) for v in (0.35, 0.365, 0.38)])

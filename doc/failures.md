@@ -192,8 +192,9 @@ operating point, then failed range A's second small run. Fix: gmin 1e-10 in the
 small runs, as in the balance decks, a nodeset for XO and XI at the last
 operating point of the same bench (the guess before the first), and the
 start-up margin taken at the corner only. The transfer's operating points
-below the hold level still failed there after a reset, so they are now DC
-sweeps down and up from the operating point at the hold level.
+below the hold level still failed there after a reset, and in range B a DC
+sweep up from the hold level failed its last point, so the gate is now stepped
+with alter from the operating point at the hold level.
 
 **Condition grids from the corner's pins.** The condition runs first started
 their pins at the corner's means. At fast_hot_high (125 C) the -40 C condition
