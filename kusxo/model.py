@@ -400,7 +400,10 @@ def port_impedance(plot, frequency):
     return response(plot, "v(xi)", np.array([frequency]))[0] - response(plot, "v(xo)", np.array([frequency]))[0]
 
 
-TRANSFER_STEPS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+# Gate levels about the hold level. At 2.75 V and 125 C on the slow process the
+# operating point 30 mV under the hold level failed in the core's Q1 (27.5 mV
+# solved), so the points reach 20 mV either side.
+TRANSFER_STEPS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 
 
 def transfer_curve(plots):

@@ -194,7 +194,9 @@ operating point of the same bench (the guess before the first), and the
 start-up margin taken at the corner only. The transfer's operating points
 below the hold level still failed there after a reset, and in range B a DC
 sweep up from the hold level failed its last point, so the gate is now stepped
-with alter from the operating point at the hold level.
+with alter from the operating point at the hold level. Range A's point 30 mV
+under the hold level still failed at slow_hot_high (27.5 mV solved), so the
+points now reach 20 mV either side.
 
 **Condition grids from the corner's pins.** The condition runs first started
 their pins at the corner's means. At fast_hot_high (125 C) the -40 C condition
