@@ -26,8 +26,11 @@ Ihold 0 xdut.xloop.hold DC 0 AC {ac_hold}
 Iport XO XI DC 0 AC {ac_port}
 
 * gmin 1e-10 (80 pA at 0.8 V) let the start-up operating point solve at 2.75 V
-* and 125 C on the slow process, where the core's Q1 stopped it.
-.options gmin=1e-10
+* and 125 C on the slow process, where the core's Q1 stopped it. There a 1 TOhm
+* shunt on every node kept Q1's thermal node from turning NaN, which had failed
+* one transfer point or another at random, and it moved the loop's current by
+* 0.002%.
+.options gmin=1e-10 rshunt=1e12
 
 .csparam flow={0.999*fm}
 .csparam fhigh={1.001*fm}

@@ -196,7 +196,11 @@ below the hold level still failed there after a reset, and in range B a DC
 sweep up from the hold level failed its last point, so the gate is now stepped
 with alter from the operating point at the hold level. Range A's point 30 mV
 under the hold level still failed at slow_hot_high (27.5 mV solved), so the
-points now reach 20 mV either side.
+points now reach 20 mV either side. At slow_hot with 2.75 V one point or
+another still failed, with Q1's thermal node at NaN, whatever the order, the
+iteration limit or a nodeset on that node. A 1 TOhm shunt on every node
+(rshunt) solved all five in 3 s against 22 s and moved the loop's current by
+0.002%.
 
 **Condition grids from the corner's pins.** The condition runs first started
 their pins at the corner's means. At fast_hot_high (125 C) the -40 C condition
