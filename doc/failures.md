@@ -155,7 +155,7 @@ while closed-loop balances of the whole macro moved the balance amplitude from
 2.09 to 2.15 mA over the supply and from 2.01 to 2.28 mA over temperature (tt).
 Fix: the level grid and its balance are run again at both supply ends and both
 temperature ends, and each condition's pulling comes from its own balance
-reactance. At tt this gives 0.025 ppm and 0.235 ppm against 0.012 ppm and
+reactance. At tt this gives 0.025 ppm and 0.241 ppm against 0.012 ppm and
 0.244 ppm from closed-loop pairs with the buffer (make closed).
 
 **Phasor window past the record.** The check run's last window ended at the
@@ -214,7 +214,7 @@ steps, and a balance still off its grid after three grids fails the run.
 **Check run ending mid-ring.** The check holds each level 2.2 us in range A
 and 1.0 and 1.2 us in range B, and the closed loop still rings at the end. The
 bench now prints check_drift_pct, the change of the transistors' balance
-between the last two windows. It read 0.2 to 0.5% in range A and 0.7 to 1.7% in
+between the last two windows. It read 0.1 to 0.6% in range A and 0.7 to 1.7% in
 range B at the sign-off corners, against the 15% that agree_a and agree_b allow.
 
 ## Operating conditions
