@@ -1,6 +1,7 @@
 model_small: amplitude loop cut at THR and at the OTA's detector input, DC and AC at the balance
 
-* The model writes setting.inc with the balance's throttle current and hold level.
+* The model writes setting.inc with the balance's throttle current and hold level,
+* a nodeset for the pins, and startup = 1 where the start-up margin is wanted.
 .param ctl0=1 tctl=1n en0=1 ten=1n en_dc=1
 .param ac_gate=0 ac_hold=0 ac_throttle=0 ac_port=0
 .include setting.inc
@@ -24,33 +25,37 @@ Vgate xdut.xloop.hold_gate 0 DC {hold} AC {ac_gate}
 Ihold 0 xdut.xloop.hold DC 0 AC {ac_hold}
 Iport XO XI DC 0 AC {ac_port}
 
+* gmin 1e-10 (80 pA at 0.8 V) let the start-up operating point solve at 2.75 V
+* and 125 C on the slow process, where the core's Q1 stopped it. There a 1 TOhm
+* shunt on every node kept Q1's thermal node from turning NaN, which had failed
+* one transfer point or another at random, and it moved the loop's current by
+* 0.002%.
+.options gmin=1e-10 rshunt=1e12
+
 .csparam flow={0.999*fm}
 .csparam fhigh={1.001*fm}
 .control
 set filetype=binary
 
 * throttle current against the hold level
-* Five operating points, because a DC sweep here falls back to gmin stepping at
-* every step and takes a minute.
+* An operating point at the hold level, then the gate stepped down and up from it
+* with alter, which starts each point from the last solution. After a reset the
+* points below the hold level failed in the core's Q1 at 2.75 V and 125 C on the
+* slow process, and a DC sweep there failed its last point.
+op
+write pins.raw v(xo) v(xi)
+write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 set appendwrite
-alterparam hold=$&hold_1
-reset
+alter vgate dc = $&hold_2
 op
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_2
-reset
+alter vgate dc = $&hold_1
 op
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_4
-reset
+alter vgate dc = $&hold_4
 op
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_5
-reset
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alterparam hold=$&hold_3
-reset
+alter vgate dc = $&hold_5
 op
 write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
 unset appendwrite
@@ -71,13 +76,15 @@ reset
 ac dec 20 10 100e6
 write mirror.raw i(vcore) v(xi)
 
-* small-signal start-up, throttle off
-alterparam ac_throttle=0
-alterparam ac_port=1
-alterparam throttle=0
-reset
-ac lin 3 $&flow $&fhigh
-write startup.raw v(xi) v(xo)
+* small-signal start-up, throttle off, at the corner only
+if startup > 0
+  alterparam ac_throttle=0
+  alterparam ac_port=1
+  alterparam throttle=0
+  reset
+  ac lin 3 $&flow $&fhigh
+  write startup.raw v(xi) v(xo)
+end
 rusage time
 .endc
 .end
