@@ -29,8 +29,8 @@ Iport XO XI DC 0 AC {ac_port}
 * and 125 C on the slow process, where the core's Q1 stopped it. There a 1 TOhm
 * shunt on every node kept Q1's thermal node from turning NaN, which had failed
 * one transfer point or another at random, and it moved the loop's current by
-* 0.002%.
-.options gmin=1e-10 rshunt=1e12
+* 0.002%. Those options, and the nodeset for XO and XI, come in setting.inc, because
+* the model tries the settings of its SOLVER_LADDER in turn.
 
 .csparam flow={0.999*fm}
 .csparam fhigh={1.001*fm}

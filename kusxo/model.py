@@ -426,25 +426,62 @@ def transfer_curve(plots):
     return transfer
 
 
-def small_run(bench, spec, throttle, hold, guess, name, startup=False):
-    """Operating points and AC runs of the cut loop.
+# Solver settings of the small runs, tried in turn until one run solves every
+# operating point. With the bank's hold resistors, at 2.75 V and 125 C one
+# operating point or another turned Q1's thermal node to NaN with the Sparse
+# solver: on the slow process 10 mV above the hold level (range A), at
+# fast_hot_high the point at the hold level (range A) and a transfer point or
+# the start-up point in range B, whichever of noopiter, no nodeset or gmin
+# 1e-12 was set. KLU solved each of those decks, and where both solvers solved
+# a deck their points agreed to 1e-8 (dev runs). The Sparse solver comes first
+# so that every corner that it solves keeps its figures.
+SOLVER_LADDER = (
+    (".options gmin=1e-10 rshunt=1e12", True),
+    (".options gmin=1e-10 rshunt=1e12 klu", True),
+    (".options gmin=1e-10 rshunt=1e12 noopiter", True),
+    (".options gmin=1e-10 rshunt=1e12", False),
+)
+
+
+def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SOLVER_LADDER):
+    """Operating points and AC runs of the cut loop, with the first solver setting that solves them.
 
     XO and XI start from a nodeset at the bench's last operating point, or at
     guess before its first. In range B at 2.75 V and 125 C on the slow process
     every operating point failed from zero, and in range A there one failed
     from the pins' oscillating means, 0.09 V under their operating point.
+    Each setting that fails is written to stderr, and the run fails only when
+    every setting has.
     """
     start = bench.operating or guess
-    lines = [
-        f".param throttle={throttle:.6g} hold={hold:.6g}",
-        f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}",
-        f".csparam startup={int(startup)}",
-    ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
-    (bench.folder / "transfer.raw").unlink(missing_ok=True)
-    bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
-    plot = bench.read("pins.raw")
-    bench.operating = (float(plot["v(xo)"][0]), float(plot["v(xi)"][0]))
-    return transfer_curve(rawfile.read_all(bench.folder / "transfer.raw"))
+    failures = []
+    for options, nodeset in ladder:
+        lines = [
+            options,
+            f".param throttle={throttle:.6g} hold={hold:.6g}",
+            f".csparam startup={int(startup)}",
+        ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
+        if nodeset:
+            lines.append(f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}")
+        for raw in ("pins", "transfer", "gate", "hold", "mirror", "startup"):
+            (bench.folder / f"{raw}.raw").unlink(missing_ok=True)
+        try:
+            bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
+            plot = bench.read("pins.raw")
+            transfer = transfer_curve(rawfile.read_all(bench.folder / "transfer.raw"))
+        except (ModelError, RawFileError, KeyError) as error:
+            label = f"{options}{'' if nodeset else ', no nodeset'}"
+            failures.append(f"{label}: {error}")
+            kept = bench.folder / f"{name}_setting{len(failures)}.log"
+            if (bench.folder / f"{name}.log").exists():
+                (bench.folder / f"{name}.log").replace(kept)
+            # a note without ngspice's own words, so that the bench's log reads as a retry
+            print(f"{bench.folder.name} {name}: '{label}' did not solve, next setting ({kept.name})",
+                  file=sys.stderr)
+            continue
+        bench.operating = (float(plot["v(xo)"][0]), float(plot["v(xi)"][0]))
+        return transfer
+    raise ModelError(f"{name}: no solver setting solved the small run: " + "; ".join(failures))
 
 
 # Band-gap starting guess for runs that carry the whole buffer. With the held

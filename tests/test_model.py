@@ -248,6 +248,72 @@ def test_transfer_counts_a_repeated_level_once():
         model.transfer_curve([down, SweepPlot([0.35, 0.365], [-1e-4, -1.3e-4])])
 
 
+class LadderBench:
+    """A bench whose small runs fail for the first settings it is given."""
+
+    def __init__(self, folder, failing):
+        self.folder = folder
+        self.operating = None
+        self.failing = failing
+        self.loop_netlist = "* loop cut"
+        self.settings = []
+
+    def run(self, deck, setting, netlist=None, header=None, name="run"):
+        self.settings.append(setting)
+        if len(self.settings) <= self.failing:
+            raise ModelError("Transient op failed, timestep too small")
+
+    def read(self, name):
+        return {"v(xo)": np.array([0.61]), "v(xi)": np.array([0.57])}
+
+
+def ladder_transfer(monkeypatch, hold):
+    levels = [hold + step for step in model.TRANSFER_STEPS]
+    plot = SweepPlot(levels, [-2e-3 * (v - 0.3) for v in levels])
+    monkeypatch.setattr(model.rawfile, "read_all", lambda path: [plot])
+
+
+def test_small_run_takes_the_next_setting_after_a_failure(monkeypatch, tmp_path, capsys):
+    ladder_transfer(monkeypatch, 0.35)
+    monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
+    ladder = ((".options gmin=1e-10", True), (".options klu", True), (".options gmin=1e-10", False))
+    bench = LadderBench(tmp_path, failing=2)
+    transfer = model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0", ladder=ladder)
+    assert transfer(0.36) == pytest.approx(2e-3 * 0.06)
+    assert len(bench.settings) == 3
+    # the settings in the ladder's order; the third one has no nodeset
+    assert [setting.splitlines()[0] for setting in bench.settings] == [o for o, _ in ladder]
+    assert ".nodeset v(xo)=0.6 v(xi)=0.55" in bench.settings[1]
+    assert ".nodeset" not in bench.settings[2]
+    assert bench.operating == (0.61, 0.57)
+    notes = capsys.readouterr().err
+    assert notes.count("did not solve") == 2 and "error" not in notes.lower()
+    # the product's ladder starts with the Sparse solver's setting that the sign-off corners solve
+    assert model.SOLVER_LADDER[0] == (".options gmin=1e-10 rshunt=1e12", True)
+
+
+def test_small_run_fails_when_every_setting_fails(monkeypatch, tmp_path):
+    ladder_transfer(monkeypatch, 0.35)
+    monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
+    bench = LadderBench(tmp_path, failing=len(model.SOLVER_LADDER))
+    with pytest.raises(ModelError, match="no solver setting") as error:
+        model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
+    assert str(error.value).count("timestep too small") == len(model.SOLVER_LADDER)
+    assert bench.operating is None
+
+
+def test_small_run_with_too_few_transfer_points_tries_the_next_setting(monkeypatch, tmp_path):
+    # a run that writes four of the five levels is a failed run, not a transfer
+    levels = [0.35 + step for step in model.TRANSFER_STEPS[:4]]
+    plot = SweepPlot(levels, [-1e-4] * 4)
+    monkeypatch.setattr(model.rawfile, "read_all", lambda path: [plot])
+    monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
+    bench = LadderBench(tmp_path, failing=0)
+    with pytest.raises(ModelError, match="4 distinct"):
+        model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
+    assert len(bench.settings) == len(model.SOLVER_LADDER)
+
+
 # Port phasor
 
 F0 = 100e6

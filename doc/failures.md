@@ -342,18 +342,14 @@ and the VCE at the balance moved by at most 0.1% at the four corners, while the
 interpolated balance now reads about 4% high (2.184 against 2.096 mA at tt),
 because the resistance stops changing once the core is off (dev runs).
 
-**Frequency figures from each condition's balance, not landed.** The
-envelope model takes pushing_a and pulling_temp_a from a small-signal twin of
-each corner's balance, which does not follow the balance amplitude at the other
-supply and temperature (Review of the model landing, R17), and the same model
-stopped in 3 of 16 runs at the corners of benches/range.toml (doc/crossings.md).
-A model that reruns the level grid and its balance at each condition was built
-on branch model. Its head f52e654, merged with main in a scratch worktree, read
-0.022 ppm of pushing and 0.231 ppm of pulling over temperature at tt and ran at
-slow_hot and slow_cold, but model_a at fast_cold stopped with "no writable vector
-found", and on head 2a40730 with "timestep too small" (dev runs). Its
-final head 752fd89 came after the session's time and was neither merged nor run
-in CI. Not mended; both items stand in signoff/pending.
+**Frequency figures from each condition's balance, first merges.** Before
+the model branch landed, its head f52e654, merged with main in a scratch
+worktree, read 0.022 ppm of pushing and 0.231 ppm of pulling over temperature
+at tt and ran at slow_hot and slow_cold, but model_a at fast_cold stopped with
+"no writable vector found", and on head 2a40730 with "timestep too small" (dev
+runs). Fix: the transfer points stepped with alter from the hold level's
+operating point and the 1 TOhm node shunt of the small runs (operating points
+at 2.75 V and 125 C, above); the merge of head 752fd89 ran at every corner.
 
 ## CI time
 
