@@ -342,12 +342,18 @@ corners named; the others from the CI run that the README names.
        not follow the balance amplitude, and closed-loop balances at tt gave
        0.057 ppm of pushing against the model's 0.008.
      - medium
-     - Not landed. A model that takes the load capacitance from each
-       condition's own large-signal balance read 0.022 ppm of pushing and
-       0.231 ppm of pulling over temperature at tt (dev run), but its range A
-       run at fast_cold stopped in a transfer run, so the landed model is the
-       earlier one and the item stays in signoff/pending.
-     - signoff/pending
+     - Fixed. The model runs its level grid and balance again at both supply
+       ends and both temperature ends, and takes each condition's load
+       capacitance from the port reactance at that condition's own
+       large-signal balance. ``make closed`` holds the whole macro, buffer
+       included, 1.5% either side of each of those balances at tt (commit
+       53190b2): pushing
+       0.0093 ppm against the model's 0.0219, spread over temperature 0.2347
+       against 0.2317 ppm, within the 0.02 ppm of rows closed_pushing_a and
+       closed_pulling_temp_a. The review's 0.057 ppm was taken before the bank
+       change of R15 and was not rerun.
+     - pushing_a, pulling_temp_a; closed_pushing_a and closed_pulling_temp_a
+       (benches/model_closed.toml, tt)
    * - R18
      - The balance decks were tuned to the four sign-off corners and stopped
        or ended mid-ring at the other ends of the supply and temperature
@@ -358,10 +364,11 @@ corners named; the others from the CI run that the README names.
        temperature ends, eight in all) set their own balance and preset column
        and hold each level twice as long. All 16 balance runs converge and
        bracket their balance, with the highest VCE 1.092 V (range B,
-       slow_hot_high). The model benches converged in 13 of 16 runs at the
-       same corners, with the loop's phase margin at least 61.2 deg and the
-       agreement within 3.2%; the three that stopped keep that part in
-       signoff/pending.
+       slow_hot_high). The model benches converge in all 16 runs at the same
+       corners (commit 2c10362), four small runs there with a later setting of
+       the model's solver ladder, with the loop's phase margin at least
+       52.4 deg, the agreement within 5.9%, pushing at most 0.039 ppm and the
+       spread over temperature at most 0.243 ppm.
      - ``make range``, doc/crossings.md (operating range)
    * - R19
      - The claim that every row holds from 18 to 22 uA rested on the margin,

@@ -429,12 +429,13 @@ def transfer_curve(plots):
 # Solver settings of the small runs, tried in turn until one run solves every
 # operating point. With the bank's hold resistors, at 2.75 V and 125 C one
 # operating point or another turned Q1's thermal node to NaN with the Sparse
-# solver: on the slow process 10 mV above the hold level (range A), at
+# solver: on the slow process 10 mV above the hold level (range A), and at
 # fast_hot_high the point at the hold level (range A) and a transfer point or
-# the start-up point in range B, whichever of noopiter, no nodeset or gmin
-# 1e-12 was set. KLU solved each of those decks, and where both solvers solved
-# a deck their points agreed to 1e-8 (dev runs). The Sparse solver comes first
-# so that every corner that it solves keeps its figures.
+# the start-up point (range B). No single setting solved all of them. In the
+# range runs KLU solved three of the four failing runs and noopiter the fourth
+# (range A at fast_hot_high, where KLU stopped too). Where two settings solved
+# the same deck, their points agreed to 1e-8 (dev runs). The Sparse solver
+# comes first, so that every corner that it solves keeps its figures.
 SOLVER_LADDER = (
     (".options gmin=1e-10 rshunt=1e12", True),
     (".options gmin=1e-10 rshunt=1e12 klu", True),

@@ -108,11 +108,13 @@ zero crossings are no precision measure of frequency (steady_b at tt moved by
 accuracy. The steady benches start each corner at its own balance, and then
 step each bank to 15, to 0 and back while the macro runs, so the VCE, lv and
 swing rows cover every bit closing and opening. Pushing and pulling come from
-the model, which takes the load capacitance from AC runs of the cut loop at the
-corner's balance. A review found that this small-signal twin does not follow
-the balance amplitude at the other supply and temperature (closed-loop runs
-gave 0.057 ppm of pushing at tt), and a model that does is not landed yet
-(`signoff/pending`). The datasheet (doc/datasheet.md) gives every figure with
+the model, which runs its level grid and balance again at both supply ends and
+both temperature ends and takes each condition's load capacitance from the
+port reactance at that condition's own large-signal balance. At tt, closed-loop
+pairs of the whole macro held either side of those balances (`make closed`,
+commit 53190b2) read 0.0093 ppm of pushing and 0.2347 ppm of spread over
+temperature, against the model's 0.0219 and 0.2317 ppm.
+The datasheet (doc/datasheet.md) gives every figure with
 its view, the model's figures at each corner, and the plots.
 
 The drawn core passes signoff's DRC and LVS (Magic and netgen), and the kit's
@@ -174,7 +176,8 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 | `make klvs` | the kit's KLayout LVS on the core's GDS against the cells rewritten by kusxo/cdl.py |
 | `make crossings` | the crossing runs of doc/crossings.md, outside CI |
 | `make conditions` | the IREF, supply-slew and bank-code runs of doc/conditions.md, outside CI |
-| `make range` | the balance benches at both supply ends at both temperature ends (doc/crossings.md), outside CI |
+| `make range` | the balance and model benches at both supply ends at both temperature ends (doc/crossings.md), outside CI |
+| `make closed` | the model's pushing and pulling against closed-loop pairs of the whole macro at tt (benches/model_closed.toml), outside CI |
 | `make resistance` | the emitter and ground-path resistance of the drawn core from its shapes (doc/ground_path.md), outside CI |
 | `make plots` | the datasheet's plots from a sign-off run (RUN, default build/signoff/kusxo) |
 | `make blocks` | runs the amplitude loop's block benches at tt (benches/blocks.toml) |

@@ -101,26 +101,32 @@ gates started at a fixed level and needed microseconds to reach a different
 supply, and because the presets of the hot and cold columns belong to one MOS
 corner each (doc/failures.md, balance benches off the corners).
 
-The envelope model ran at the same corners on commit dfe1873
-(`signoff sim benches/range.toml model_a model_b --corner slow_hot_high,fast_hot_high,slow_cold_high,fast_cold_low,tt_cold,tt_hot,tt_low,tt_high -j 6 --samples 0`).
-The phase margin is the amplitude loop's, against the specification's 45 deg,
-and the agreement is the model's amplitude against the transistors' own
-balance, against 15%. Three of the 16 runs stopped, so the model benches do not
-yet converge across the whole range, and that item stays in signoff/pending.
-Range A at slow_hot_high stopped because the loop gain's phase read 179.9 deg at
-0.1 Hz, and range B at fast_hot_high and at tt_hot stopped with "Transient op
-failed, timestep too small" in one of the model's runs.
+The envelope model ran at the same corners on commit 2c10362
+(`signoff sim benches/range.toml model_a model_b --corner slow_hot_high,fast_hot_high,slow_cold_high,fast_cold_low,tt_cold,tt_hot,tt_low,tt_high -j 8 --samples 0`),
+and all 16 runs converged. The phase margin is the amplitude loop's, against
+the specification's 45 deg, and the agreement is the model's amplitude against
+the transistors' own balance, against 15%. Pushing (2.25 to 2.75 V) and the
+spread of the pulling over -40 C, the corner and 125 C come from each
+condition's own balance, against the specification's 2 and 3 ppm. Four small
+runs at the two hot high-supply corners needed a later setting of the model's
+solver ladder: KLU at slow_hot_high (range A) and twice at fast_hot_high
+(range B), noopiter at fast_hot_high (range A) (doc/failures.md, small runs at
+the hot high-supply corners). On dfe1873, before the conditions' own balances
+and the ladder, three of these runs had stopped.
 
-| Corner | Phase margin (A) | Agreement (A) | Phase margin (B) | Agreement (B) |
-|---|---|---|---|---|
-| slow_hot_high | stopped | - | 139.5 deg | 1.26% |
-| fast_hot_high | 61.2 deg | 0.58% | stopped | - |
-| slow_cold_high | 86.6 deg | 1.06% | 106.8 deg | 3.19% |
-| fast_cold_low | 62.4 deg | 0.05% | 84.9 deg | 0.94% |
-| tt_cold | 76.6 deg | 0.61% | 95.3 deg | 1.87% |
-| tt_hot | 125.4 deg | 0.82% | stopped | - |
-| tt_low | 91.9 deg | 0.79% | 113.4 deg | 2.98% |
-| tt_high | 77.9 deg | 1.01% | 105.8 deg | 2.36% |
+| Corner | Phase margin (A) | Agreement (A) | Pushing (A) | Spread over temperature (A) | Phase margin (B) | Agreement (B) |
+|---|---|---|---|---|---|---|
+| slow_hot_high | 106.9 deg | 0.35% | 0.0244 ppm | 0.207 ppm | 130.9 deg | 5.82% |
+| fast_hot_high | 75.2 deg | 0.47% | 0.0387 ppm | 0.242 ppm | 117.6 deg | 2.29% |
+| slow_cold_high | 77.1 deg | 0.97% | 0.0227 ppm | 0.207 ppm | 107.5 deg | 4.31% |
+| fast_cold_low | 52.4 deg | 0.34% | 0.0258 ppm | 0.236 ppm | 90.0 deg | 0.89% |
+| tt_cold | 66.1 deg | 0.56% | 0.0249 ppm | 0.226 ppm | 98.3 deg | 2.37% |
+| tt_hot | 92.7 deg | 0.74% | 0.0185 ppm | 0.225 ppm | 129.1 deg | 4.15% |
+| tt_low | 75.1 deg | 0.77% | 0.0207 ppm | 0.228 ppm | 112.0 deg | 3.20% |
+| tt_high | 73.1 deg | 0.80% | 0.0212 ppm | 0.217 ppm | 107.5 deg | 2.99% |
+
+Range A's lowest phase margin, 52.4 deg at fast_cold_low, is where the core's
+gain is highest, as at the sign-off corner fast_cold.
 
 
 ## Where the margins are thin

@@ -138,11 +138,9 @@ brackets.
 The osc rows only check the mode. A transient's zero crossings are no
 frequency measure (steady_b moved by 314 ppm between 200 and 800 points a
 cycle), which is why the model gives pushing and pulling from the load. The
-model's load comes from the small-signal twin at each corner's balance, which
-does not follow the balance amplitude at the other supply and temperature.
-Closed-loop balances at tt gave 0.057 ppm of pushing and 0.25 ppm of pulling
-over temperature (Review of the model landing, R17), both far inside the
-specification, and a model built on them is not landed yet.
+model takes the load at each supply and temperature end from that condition's
+own large-signal balance. At tt, closed-loop pairs of the whole macro give the
+same figures within 0.013 ppm (Envelope model, below).
 
 The load codes may change while the macro oscillates. steady_a and steady_b
 step each bank from its code to 15, to 0 and back, one bank at a time, and the
@@ -169,11 +167,33 @@ by 1.15 and by 0.85, and interpolates the transistors' own balance.
 The frequency comes from the port's capacitance C and the resonator's C1 as
 f = fs sqrt(1 + C1/C) ("Recent Development of Quartz Oscillators", section 2,
 equation 8). At the balance the large-signal reactance gives C. For pushing and
-pulling over temperature the model uses the small-signal twin of the balance,
-the operating point whose smaller core current gives a small-signal port
-resistance of -R1, at 2.25 and 2.75 V and at -40 and 125 C. At tt in range A the
-twin's pulling read 62.54 ppm against 62.52 ppm from the balance itself (CI run
-of 6b49f0c). The table comes from the CI run of bc07cbd. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+pulling over temperature the model runs its level grid again at 2.25 and
+2.75 V (at the corner's temperature) and at -40 and 125 C (at the corner's
+supply), centred on the corner's balance, and takes each condition's C from the
+reactance at that condition's own balance. Pushing is the pulling at 2.75 V
+less that at 2.25 V, and the spread over temperature is the largest less the
+smallest of the pulling at -40 C, the corner and 125 C. `make closed` checks
+these against the whole macro, buffer included, held 1.5% either side of each
+condition's balance for 6 us, with the reactance interpolated where the port
+resistance is -R1, at the level runs' 50 points a cycle (tt, commit 53190b2):
+
+| Condition at tt | Motional current, model (mA) | closed loop (mA) | Pulling, model (ppm) | closed loop (ppm) |
+|---|---|---|---|---|
+| 2.5 V, 27 C | 2.123 | 2.124 | 62.508 | 62.443 |
+| 2.25 V | 2.097 | 2.097 | 62.490 | 62.439 |
+| 2.75 V | 2.149 | 2.150 | 62.512 | 62.448 |
+| -40 C | 2.012 | 2.013 | 62.611 | 62.560 |
+| 125 C | 2.285 | 2.287 | 62.380 | 62.326 |
+| pushing | | | 0.0219 | 0.0093 |
+| spread over temperature | | | 0.2317 | 0.2347 |
+
+The closed loop reads about 0.06 ppm less pulling at every condition, most of
+it the preamplifier's bases, which the level runs leave out (doc/failures.md,
+buffer left out of the frequency figures); the difference cancels in the
+pushing and the spread. The rows closed_pushing_a and closed_pulling_temp_a
+allow 0.02 ppm between the two, and read 0.0126 and 0.0031 ppm.
+
+The table below comes from the CI run of CICOMMIT. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
 the small-signal margin, so it is a lower bound.
 
 | Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
