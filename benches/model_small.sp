@@ -37,48 +37,87 @@ Iport XO XI DC 0 AC {ac_port}
 .control
 set filetype=binary
 
+* part 0 runs every analysis below; parts 1 to 5 run one each, with the gate
+* at the level that setting.inc gives, for the model's retries of a failed run
+if part = 0
 * throttle current against the hold level
-* An operating point at the hold level, then the gate stepped down and up from it
-* with alter, which starts each point from the last solution. After a reset the
-* points below the hold level failed in the core's Q1 at 2.75 V and 125 C on the
-* slow process, and a DC sweep there failed its last point.
-op
-write pins.raw v(xo) v(xi)
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-set appendwrite
-alter vgate dc = $&hold_2
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alter vgate dc = $&hold_1
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alter vgate dc = $&hold_4
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-alter vgate dc = $&hold_5
-op
-write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
-unset appendwrite
+* An operating point at the hold level, then the gate stepped down and up with
+* alter. After a reset the points below the hold level failed in the core's Q1
+* at 2.75 V and 125 C on the slow process, and a DC sweep there failed its last point.
+  op
+  write pins.raw v(xo) v(xi)
+  write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+  set appendwrite
+  alter vgate dc = $&hold_2
+  op
+  write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+  alter vgate dc = $&hold_1
+  op
+  write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+  alter vgate dc = $&hold_4
+  op
+  write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+  alter vgate dc = $&hold_5
+  op
+  write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+  unset appendwrite
 
 * loop blocks, one source at a time
-alterparam ac_gate=1
-reset
-ac dec 20 10 100e6
-write gate.raw i(vloop)
-alterparam ac_gate=0
-alterparam ac_hold=1
-reset
-ac dec 20 10 100e6
-write hold.raw v(xdut.xloop.hold)
-alterparam ac_hold=0
-alterparam ac_throttle=1
-reset
-ac dec 20 10 100e6
-write mirror.raw i(vcore) v(xi)
+  alterparam ac_gate=1
+  reset
+  ac dec 20 10 100e6
+  write gate.raw i(vloop)
+  alterparam ac_gate=0
+  alterparam ac_hold=1
+  reset
+  ac dec 20 10 100e6
+  write hold.raw v(xdut.xloop.hold)
+  alterparam ac_hold=0
+  alterparam ac_throttle=1
+  reset
+  ac dec 20 10 100e6
+  write mirror.raw i(vcore) v(xi)
 
 * small-signal start-up, throttle off, at the corner only
-if startup > 0
-  alterparam ac_throttle=0
+  if startup > 0
+    alterparam ac_throttle=0
+    alterparam ac_port=1
+    alterparam throttle=0
+    reset
+    ac lin 3 $&flow $&fhigh
+    write startup.raw v(xi) v(xo)
+  end
+end
+
+* one operating point
+if part = 1
+  op
+  write pins.raw v(xo) v(xi)
+  write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
+end
+
+* one loop block
+if part = 2
+  alterparam ac_gate=1
+  reset
+  ac dec 20 10 100e6
+  write gate.raw i(vloop)
+end
+if part = 3
+  alterparam ac_hold=1
+  reset
+  ac dec 20 10 100e6
+  write hold.raw v(xdut.xloop.hold)
+end
+if part = 4
+  alterparam ac_throttle=1
+  reset
+  ac dec 20 10 100e6
+  write mirror.raw i(vcore) v(xi)
+end
+
+* start-up
+if part = 5
   alterparam ac_port=1
   alterparam throttle=0
   reset

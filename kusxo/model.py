@@ -426,63 +426,114 @@ def transfer_curve(plots):
     return transfer
 
 
-# Solver settings of the small runs, tried in turn until one run solves every
-# operating point. With the bank's hold resistors, at 2.75 V and 125 C one
+# Solver settings of the small runs. With the bank's hold resistors, at 125 C one
 # operating point or another turned Q1's thermal node to NaN with the Sparse
-# solver: on the slow process 10 mV above the hold level (range A), and at
-# fast_hot_high the point at the hold level (range A) and a transfer point or
-# the start-up point (range B). No single setting solved all of them. In the
-# range runs KLU solved three of the four failing runs and noopiter the fourth
-# (range A at fast_hot_high, where KLU stopped too). Where two settings solved
-# the same deck, their points agreed to 1e-8 (dev runs). The Sparse solver
-# comes first, so that every corner that it solves keeps its figures.
+# solver, and no single setting solved every point: KLU, noopiter, no nodeset
+# and gmin 1e-12 each solved some decks and failed others, and so did DC sweeps
+# of the gate (dev runs of the kept decks at slow_hot_high, fast_hot_high and
+# fast_cold's 125 C condition). Where two settings solved the same point they
+# agreed to 1e-8. A small run therefore runs whole with the first setting, and
+# after a failure runs each operating point and AC run on its own, each with
+# the first setting that solves it.
 SOLVER_LADDER = (
     (".options gmin=1e-10 rshunt=1e12", True),
     (".options gmin=1e-10 rshunt=1e12 klu", True),
     (".options gmin=1e-10 rshunt=1e12 noopiter", True),
     (".options gmin=1e-10 rshunt=1e12", False),
+    (".options gmin=1e-12 rshunt=1e12", True),
 )
 
+# Parts of model_small.sp run on their own: one operating point, then the AC runs
+PART_POINT = 1
+PART_AC = {"gate": 2, "hold": 3, "mirror": 4}
+PART_STARTUP = 5
+SMALL_RAWS = ("pins", "transfer", "gate", "hold", "mirror", "startup")
 
-def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SOLVER_LADDER):
-    """Operating points and AC runs of the cut loop, with the first solver setting that solves them.
 
-    XO and XI start from a nodeset at the bench's last operating point, or at
-    guess before its first. In range B at 2.75 V and 125 C on the slow process
-    every operating point failed from zero, and in range A there one failed
-    from the pins' oscillating means, 0.09 V under their operating point.
-    Each setting that fails is written to stderr, and the run fails only when
-    every setting has.
-    """
-    start = bench.operating or guess
-    failures = []
+def small_setting(throttle, hold, start, startup, part, options, nodeset):
+    lines = [
+        options,
+        f".param throttle={throttle:.6g} hold={hold:.6g}",
+        f".csparam startup={int(startup)}",
+        f".csparam part={part}",
+    ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
+    if nodeset:
+        lines.append(f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}")
+    return lines
+
+
+def small_attempt(bench, spec, lines, name, wanted):
+    """One run of model_small.sp; the raw files that it must write are read back."""
+    for raw in SMALL_RAWS:
+        (bench.folder / f"{raw}.raw").unlink(missing_ok=True)
+    bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
+    return {raw: rawfile.read_all(bench.folder / f"{raw}.raw") for raw in wanted}
+
+
+def small_part(bench, spec, throttle, hold, start, part, name, wanted, ladder, failures):
+    """One part with the first setting of the ladder that solves it."""
     for options, nodeset in ladder:
-        lines = [
-            options,
-            f".param throttle={throttle:.6g} hold={hold:.6g}",
-            f".csparam startup={int(startup)}",
-        ] + [f".csparam hold_{k + 1}={hold + step:.6g}" for k, step in enumerate(TRANSFER_STEPS)]
-        if nodeset:
-            lines.append(f".nodeset v(xo)={start[0]:.4g} v(xi)={start[1]:.4g}")
-        for raw in ("pins", "transfer", "gate", "hold", "mirror", "startup"):
-            (bench.folder / f"{raw}.raw").unlink(missing_ok=True)
+        lines = small_setting(throttle, hold, start, False, part, options, nodeset)
         try:
-            bench.run("model_small.sp", setting(spec, lines), bench.loop_netlist, name=name)
-            plot = bench.read("pins.raw")
-            transfer = transfer_curve(rawfile.read_all(bench.folder / "transfer.raw"))
+            return small_attempt(bench, spec, lines, name, wanted)
         except (ModelError, RawFileError, KeyError) as error:
             label = f"{options}{'' if nodeset else ', no nodeset'}"
-            failures.append(f"{label}: {error}")
+            failures.append(f"{name} with {label}: {error}")
             kept = bench.folder / f"{name}_setting{len(failures)}.log"
             if (bench.folder / f"{name}.log").exists():
                 (bench.folder / f"{name}.log").replace(kept)
             # a note without ngspice's own words, so that the bench's log reads as a retry
             print(f"{bench.folder.name} {name}: '{label}' did not solve, next setting ({kept.name})",
                   file=sys.stderr)
-            continue
-        bench.operating = (float(plot["v(xo)"][0]), float(plot["v(xi)"][0]))
+    raise ModelError(f"{name}: no solver setting solved it: " + "; ".join(failures))
+
+
+def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SOLVER_LADDER):
+    """Operating points and AC runs of the cut loop.
+
+    XO and XI start from a nodeset at the bench's last operating point, or at
+    guess before its first. In range B at 2.75 V and 125 C on the slow process
+    every operating point failed from zero, and in range A there one failed
+    from the pins' oscillating means, 0.09 V under their operating point.
+    The run goes whole with the ladder's first setting, and part by part
+    after a failure (SOLVER_LADDER).
+    """
+    start = bench.operating or guess
+    wanted = ["pins", "transfer", *PART_AC] + (["startup"] if startup else [])
+    options, nodeset = ladder[0]
+    failures = []
+    try:
+        plots = small_attempt(bench, spec, small_setting(throttle, hold, start, startup, 0, options, nodeset),
+                              name, wanted)
+        transfer = transfer_curve(plots["transfer"])
+    except (ModelError, RawFileError, KeyError) as error:
+        failures.append(f"{name}: {error}")
+        kept = bench.folder / f"{name}_whole.log"
+        if (bench.folder / f"{name}.log").exists():
+            (bench.folder / f"{name}.log").replace(kept)
+        print(f"{bench.folder.name} {name}: the whole run did not solve, part by part next ({kept.name})",
+              file=sys.stderr)
+    else:
+        pins = plots["pins"][-1]
+        bench.operating = (float(pins["v(xo)"][0]), float(pins["v(xi)"][0]))
         return transfer
-    raise ModelError(f"{name}: no solver setting solved the small run: " + "; ".join(failures))
+
+    # part by part, the raw files kept under the names that the whole run writes
+    points = []
+    for k, step in enumerate(TRANSFER_STEPS):
+        part = small_part(bench, spec, throttle, hold + step, start, PART_POINT, f"{name}_point{k + 1}",
+                          ["pins", "transfer"], ladder, failures)
+        points += part["transfer"]
+        if step == 0:
+            pins = part["pins"][-1]
+    parts = dict(PART_AC, **({"startup": PART_STARTUP} if startup else {}))
+    for raw, number in parts.items():
+        small_part(bench, spec, throttle, hold, start, number, f"{name}_{raw}", [raw], ladder, failures)
+        (bench.folder / f"{raw}.raw").replace(bench.folder / f"{raw}_part.raw")
+    for raw in parts:
+        (bench.folder / f"{raw}_part.raw").replace(bench.folder / f"{raw}.raw")
+    bench.operating = (float(pins["v(xo)"][0]), float(pins["v(xi)"][0]))
+    return transfer_curve(points)
 
 
 # Band-gap starting guess for runs that carry the whole buffer. With the held

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 
@@ -249,69 +250,104 @@ def test_transfer_counts_a_repeated_level_once():
 
 
 class LadderBench:
-    """A bench whose small runs fail for the first settings it is given."""
+    """A bench whose small runs fail at the levels and parts that it is told to fail.
 
-    def __init__(self, folder, failing):
+    fails maps (part, gate level or None) to the number of settings that fail there.
+    """
+
+    def __init__(self, folder, fails):
         self.folder = folder
         self.operating = None
-        self.failing = failing
         self.loop_netlist = "* loop cut"
+        self.fails = dict(fails)
         self.settings = []
 
     def run(self, deck, setting, netlist=None, header=None, name="run"):
         self.settings.append(setting)
-        if len(self.settings) <= self.failing:
+        part = int(re.search(r"part=(\d+)", setting).group(1))
+        self.hold = float(re.search(r" hold=(\S+)", setting).group(1))
+        key = (part, round(self.hold, 6) if part == model.PART_POINT else None)
+        if self.fails.get(key, 0) > 0:
+            self.fails[key] -= 1
             raise ModelError("Transient op failed, timestep too small")
-
-    def read(self, name):
-        return {"v(xo)": np.array([0.61]), "v(xi)": np.array([0.57])}
-
-
-def ladder_transfer(monkeypatch, hold):
-    levels = [hold + step for step in model.TRANSFER_STEPS]
-    plot = SweepPlot(levels, [-2e-3 * (v - 0.3) for v in levels])
-    monkeypatch.setattr(model.rawfile, "read_all", lambda path: [plot])
+        for raw in model.SMALL_RAWS:
+            (self.folder / f"{raw}.raw").write_text(raw)
 
 
-def test_small_run_takes_the_next_setting_after_a_failure(monkeypatch, tmp_path, capsys):
-    ladder_transfer(monkeypatch, 0.35)
+class LadderPlot:
+    def __init__(self, levels):
+        levels = np.array(levels)
+        self.vectors = {"v(xdut.xloop.hold_gate)": levels, "i(vloop)": -2e-3 * (levels - 0.3),
+                        "v(xo)": np.array([0.61]), "v(xi)": np.array([0.57])}
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def ladder_bench(monkeypatch, tmp_path, fails, whole_points=None):
+    bench = LadderBench(tmp_path, fails)
+    levels = whole_points or [0.35 + step for step in model.TRANSFER_STEPS]
+    def read_all(path):
+        if path.name != "transfer.raw":
+            return [LadderPlot([bench.hold])]
+        part = int(re.search(r"part=(\d+)", bench.settings[-1]).group(1))
+        return [LadderPlot(levels if part == 0 else [bench.hold])]
+    monkeypatch.setattr(model.rawfile, "read_all", read_all)
     monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
-    ladder = ((".options gmin=1e-10", True), (".options klu", True), (".options gmin=1e-10", False))
-    bench = LadderBench(tmp_path, failing=2)
-    transfer = model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0", ladder=ladder)
+    return bench
+
+
+def test_small_run_whole_when_the_first_setting_solves(monkeypatch, tmp_path):
+    bench = ladder_bench(monkeypatch, tmp_path, {})
+    transfer = model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
     assert transfer(0.36) == pytest.approx(2e-3 * 0.06)
-    assert len(bench.settings) == 3
-    # the settings in the ladder's order; the third one has no nodeset
-    assert [setting.splitlines()[0] for setting in bench.settings] == [o for o, _ in ladder]
-    assert ".nodeset v(xo)=0.6 v(xi)=0.55" in bench.settings[1]
-    assert ".nodeset" not in bench.settings[2]
+    assert len(bench.settings) == 1 and ".csparam part=0" in bench.settings[0]
+    assert bench.operating == (0.61, 0.57)
+
+
+def test_small_run_part_by_part_after_a_failure(monkeypatch, tmp_path, capsys):
+    # the whole run fails, and the point 10 mV above the hold level fails twice more
+    bench = ladder_bench(monkeypatch, tmp_path, {(0, None): 1, (1, 0.36): 2})
+    transfer = model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0", startup=True)
+    assert transfer(0.345) == pytest.approx(2e-3 * 0.045) and transfer(0.375) == pytest.approx(2e-3 * 0.075)
+    # whole, five points (one with two retries), three AC runs and the start-up
+    assert len(bench.settings) == 1 + 5 + 2 + 3 + 1
+    retried = [setting for setting in bench.settings if " hold=0.36\n" in setting]
+    assert [setting.splitlines()[0] for setting in retried] == [o for o, _ in model.SOLVER_LADDER[:3]]
+    parts = [int(re.search(r"part=(\d+)", setting).group(1)) for setting in bench.settings]
+    assert parts[-4:] == [2, 3, 4, 5]
+    for raw in ("gate", "hold", "mirror", "startup"):
+        assert (tmp_path / f"{raw}.raw").read_text() == raw
     assert bench.operating == (0.61, 0.57)
     notes = capsys.readouterr().err
-    assert notes.count("did not solve") == 2 and "error" not in notes.lower()
+    assert notes.count("did not solve") == 3 and "error" not in notes.lower()
     # the product's ladder starts with the Sparse solver's setting that the sign-off corners solve
     assert model.SOLVER_LADDER[0] == (".options gmin=1e-10 rshunt=1e12", True)
 
 
-def test_small_run_fails_when_every_setting_fails(monkeypatch, tmp_path):
-    ladder_transfer(monkeypatch, 0.35)
-    monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
-    bench = LadderBench(tmp_path, failing=len(model.SOLVER_LADDER))
+def test_small_run_without_a_nodeset_on_its_fourth_setting(monkeypatch, tmp_path):
+    bench = ladder_bench(monkeypatch, tmp_path, {(0, None): 1, (2, None): 3})
+    model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
+    gate = [setting for setting in bench.settings if "part=2" in setting]
+    assert len(gate) == 4 and all(".nodeset v(xo)=0.6 v(xi)=0.55" in g for g in gate[:3])
+    assert ".nodeset" not in gate[3]
+
+
+def test_small_run_fails_when_every_setting_fails_a_part(monkeypatch, tmp_path):
+    ladder = len(model.SOLVER_LADDER)
+    bench = ladder_bench(monkeypatch, tmp_path, {(0, None): 1, (4, None): ladder})
     with pytest.raises(ModelError, match="no solver setting") as error:
         model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
-    assert str(error.value).count("timestep too small") == len(model.SOLVER_LADDER)
+    assert str(error.value).count("timestep too small") == 1 + ladder
     assert bench.operating is None
 
 
-def test_small_run_with_too_few_transfer_points_tries_the_next_setting(monkeypatch, tmp_path):
-    # a run that writes four of the five levels is a failed run, not a transfer
-    levels = [0.35 + step for step in model.TRANSFER_STEPS[:4]]
-    plot = SweepPlot(levels, [-1e-4] * 4)
-    monkeypatch.setattr(model.rawfile, "read_all", lambda path: [plot])
-    monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
-    bench = LadderBench(tmp_path, failing=0)
-    with pytest.raises(ModelError, match="4 distinct"):
-        model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
-    assert len(bench.settings) == len(model.SOLVER_LADDER)
+def test_small_run_with_too_few_transfer_points_goes_part_by_part(monkeypatch, tmp_path):
+    # a whole run that writes four of the five levels is a failed run, not a transfer
+    bench = ladder_bench(monkeypatch, tmp_path, {}, whole_points=[0.35 + step for step in model.TRANSFER_STEPS[:4]])
+    transfer = model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
+    assert transfer(0.37) == pytest.approx(2e-3 * 0.07)
+    assert len(bench.settings) == 1 + 5 + 3
 
 
 # Port phasor
