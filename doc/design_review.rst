@@ -365,8 +365,8 @@ corners named; the others from the CI run that the README names.
        and hold each level twice as long. All 16 balance runs converge and
        bracket their balance, with the highest VCE 1.092 V (range B,
        slow_hot_high). The model benches converge in all 16 runs at the same
-       corners (commit 2c10362), four small runs there with a later setting of
-       the model's solver ladder, with the loop's phase margin at least
+       corners (commit 2c10362, the two hot high-supply corners again on
+       6f40fae), with the loop's phase margin at least
        52.4 deg, the agreement within 5.9%, pushing at most 0.039 ppm and the
        spread over temperature at most 0.243 ppm.
      - ``make range``, doc/crossings.md (operating range)

@@ -107,12 +107,13 @@ and all 16 runs converged. The phase margin is the amplitude loop's, against
 the specification's 45 deg, and the agreement is the model's amplitude against
 the transistors' own balance, against 15%. Pushing (2.25 to 2.75 V) and the
 spread of the pulling over -40 C, the corner and 125 C come from each
-condition's own balance, against the specification's 2 and 3 ppm. Four small
-runs at the two hot high-supply corners needed a later setting of the model's
-solver ladder: KLU at slow_hot_high (range A) and twice at fast_hot_high
-(range B), noopiter at fast_hot_high (range A) (doc/failures.md, small runs at
-the hot high-supply corners). On dfe1873, before the conditions' own balances
-and the ladder, three of these runs had stopped.
+condition's own balance, against the specification's 2 and 3 ppm. At the two
+hot high-supply corners, some small runs stop in the Sparse solver at one
+operating point or another, and the model then runs them part by part with the
+first solver setting that solves each part (doc/failures.md, small runs at
+125 C). The same two corners, run again on commit 6f40fae with the part-by-part
+retries, gave the same figures to every printed digit. On dfe1873, before the
+conditions' own balances and the retries, three of these runs had stopped.
 
 | Corner | Phase margin (A) | Agreement (A) | Pushing (A) | Spread over temperature (A) | Phase margin (B) | Agreement (B) |
 |---|---|---|---|---|---|---|

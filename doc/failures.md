@@ -254,20 +254,21 @@ bench now prints check_drift_pct, the change of the transistors' balance
 between the last two windows. It read 0.1 to 0.6% in range A and 0.7 to 1.7% in
 range B at the sign-off corners, against the 15% that agree_a and agree_b allow.
 
-**Small runs at the hot high-supply corners after the merge.** The model
-branch converged at every range corner with the old bank, but merged with the
-bank's hold resistors (R15) three of the 16 range runs stopped: range A at
-slow_hot_high, 10 mV above the hold level, and both ranges at fast_hot_high, at
-the hold level or at the start-up point. In each, Q1's thermal node turned NaN
-in the Sparse solver's Newton steps ("The temperature limiting function
-received NaN"). noopiter mended slow_hot_high and broke fast_hot_high, and no
-single setting among noopiter, no nodeset, gmin 1e-12 or 1e-9, rshunt 1e11 or
-itl1 400 solved every failing deck (dev runs of the kept decks). Fix: each small
-run tries a ladder of settings in turn, the Sparse solver first, then KLU,
-noopiter and no nodeset, and fails only when all four have. In the range runs
-KLU solved three of the four failing small runs and noopiter the fourth. Where two settings
-solved the same deck, their operating points agreed to 1e-8, and tt, which the
-first setting solves, kept its figures to every printed digit.
+**Small runs at 125 C after the merge.** The model branch converged at every
+range corner with the old bank, but merged with the bank's hold resistors (R15)
+three of the 16 range runs stopped: range A at slow_hot_high, 10 mV above the
+hold level, and both ranges at fast_hot_high, at the hold level or at the
+start-up point. In each, Q1's thermal node turned NaN in the Sparse solver's
+Newton steps ("The temperature limiting function received NaN"). noopiter
+mended slow_hot_high and broke fast_hot_high, and no single setting among KLU,
+noopiter, no nodeset, gmin 1e-12 or 1e-9, rshunt 1e11 or itl1 400 solved every
+failing deck, nor did DC sweeps of the gate in 1 or 5 mV steps (dev runs of the
+kept decks). A ladder of settings for the whole run then mended the range
+corners, but in the CI run of 904a68c the 125 C condition of fast_cold failed
+its first small run with all four settings, each at another point. Fix: a
+small run goes whole with the first setting, and after a failure runs each
+operating point and AC run on its own, each with the first of five settings
+that solves it. Where two settings solved the same point, they agreed to 1e-8.
 
 ## Operating conditions
 
