@@ -389,9 +389,12 @@ corners named; the others from the CI run that the README names.
      - The clean-clone CI took 125.3 CPU minutes against the budget of 120,
        3170 s of it in the balance benches.
      - medium
-     - Fixed. The balance benches simulate the macro with the buffer replaced
+     - Fixed, then missed again. The balance benches simulate the macro with the buffer replaced
        by its load, which moved their balance by at most 0.55% and VCE by
        0.3%, and halved each run. The buffer's VCE across mismatch moved to
        the buffer benches (vce_buffer_a/b). Range A's balance runs at 50
        points a cycle at every corner. Each cut is in doc/failures.md (CI time).
+       The CI run of bc07cbd took 102.1 CPU minutes. The model of R17 then
+       took the CI run of d270450 to 134.8 CPU minutes, which stands open in
+       signoff/pending.
      - the CI log

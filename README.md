@@ -61,7 +61,7 @@ one in 100 ns with 12 mV, and one in 30 ns took the preamplifier's pair to
 
 ## Results
 
-Every figure below comes from the CI run of commit bc07cbd on a clean clone
+Every figure below comes from the CI run of commit d270450 on a clean clone
 (`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
 SIGNOFF PASS for `signoff/kusxo.toml` and SIGNOFF OPEN for
 `signoff/kusxo_core.toml`, whose two open rows stand in `signoff/pending`. In `signoff/kusxo.toml`
@@ -95,12 +95,12 @@ the corners in brackets.
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold |
 | tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 73.7 deg (73.7 to 77.7) | slow_hot |
 | bandgap_loop_pm | phase margin of the buffer's band-gap loop | at least 45 deg | 93.4 deg (93.4 to 96.3) | slow_cold |
-| loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 60.2 deg (60.2 to 128.7) | fast_cold |
-| loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 86.0 deg (86.0 to 132.0) | fast_cold |
-| agree_a/b | model amplitude against the transistors' balance | at most 15% | 0.99% (A), 5.37% (B) | slow_cold, slow_hot |
-| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.0072 ppm | slow_hot |
+| loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 50.5 deg (50.5 to 111.0) | fast_cold |
+| loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 88.2 deg (88.2 to 132.0) | fast_cold |
+| agree_a/b | model amplitude against the transistors' balance | at most 15% | 0.88% (A), 5.78% (B) | slow_cold, slow_hot |
+| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.026 ppm | fast_cold |
 | jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | 0.130 ps | slow_hot |
-| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.020 ppm | tt |
+| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.243 ppm | fast_cold |
 
 The osc rows check that the oscillator runs on the wanted mode. A transient's
 zero crossings are no precision measure of frequency (steady_b at tt moved by
@@ -186,26 +186,32 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 1239 s of wall time on 8 cores and 102.1 CPU minutes
-(100.6 user, 1.5 system), within the budget of 120. The CI run of 66ea0af, whose
-changes after bc07cbd are in documents, `signoff/pending` and the `make range`
-target only, gave the same table and took 1185 s and 101.9 CPU minutes. The ngspice analysis time of
-each bench, as the CI log prints it:
+The same CI run took 1897 s of wall time on 8 cores and 134.8 CPU minutes
+(132.7 user, 2.0 system), over the budget of 120 (signoff/pending). The model's
+frequency figures now come from the level grid run again at four conditions a
+corner. model_a took 1155 s of ngspice time against 554 s in the CI run of
+bc07cbd, and the planted OTA fault runs it again at every corner, which took
+1277 s more (summed from that run's logs, which the CI log does not print). The
+ngspice analysis time of each bench, as the CI log prints it:
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| model_a | 4 | 554 |
-| model_b | 4 | 650 |
-| balance_a | 14 | 551 |
-| balance_b | 14 | 697 |
-| buffer_a | 80 | 187 |
-| buffer_b | 80 | 283 |
-| margin_a, margin_b | 8 | 14 |
-| startup_a, startup_b | 8 | 132 |
-| steady_a | 4 | 819 |
-| steady_b | 4 | 1555 |
+| model_a | 4 | 1155 |
+| model_a, OTA fault | 4 | 1277 |
+| model_b | 4 | 349 |
+| balance_a | 14 | 507 |
+| balance_b | 14 | 663 |
+| buffer_a | 80 | 183 |
+| buffer_b | 80 | 259 |
+| margin_a, margin_b | 8 | 11 |
+| startup_a, startup_b | 8 | 92 |
+| steady_a | 4 | 780 |
+| steady_b | 4 | 1478 |
 | tailloop, bandgap | 8 | 7 |
-| core_b (signoff/kusxo_core.toml) | 4 | 37 |
+| core_b (signoff/kusxo_core.toml) | 4 | 40 |
+
+Of model_a's time at fast_cold, 152 s went to small runs that stopped at
+125 C and ran again part by part (doc/failures.md, small runs at 125 C).
 
 The balance benches simulate the macro with the buffer replaced by its load,
 which halved each run and moved their figures by less than 1% (doc/failures.md,
@@ -221,15 +227,15 @@ steady_b at slow_cold from 658 s to 165 s.
 ## Status
 
 Every row of the specification is measured, and every locked row is met in the
-CI run above, with the CI within its CPU budget. The core is drawn with a
-low-resistance ground path and judged on an RC extraction, the load codes may
-change while the macro oscillates, and the buffer's band-gap loop has its own
-row. Both circuit faults are caught (the bias diode ten times too wide by
-margin_b, the OTA's input degeneration ten times too small by loop_pm_a), and so
-is the layout fault. `signoff/pending` lists the rule script's two rows of the
-drawn core, which signoff cannot run, the frequency figures from each
-condition's own large-signal balance, which are not landed, and the model
-benches at the corners of benches/range.toml, where three of 16 runs stopped
-(doc/crossings.md). The startup
-and buffer benches reach their operating points by gmin stepping, with a 1 TOhm
-shunt on every node, and none falls back on ngspice's transient operating point.
+CI run above, but that CI run took 134.8 CPU minutes, over its budget of 120.
+The core is drawn with a low-resistance ground path and judged on an RC
+extraction, the load codes may change while the macro oscillates, the buffer's
+band-gap loop has its own row, and pushing and pulling follow each condition's
+own balance. Both circuit faults are caught (the bias diode ten times too wide
+by margin_b, the OTA's input degeneration ten times too small by loop_pm_a),
+and so is the layout fault. `signoff/pending` lists the rule script's two rows
+of the drawn core, which signoff cannot run, and the CI's CPU time. The balance
+and model benches converge at both supply ends at both temperature ends
+(doc/crossings.md). The startup and buffer benches reach their operating points
+by gmin stepping, with a 1 TOhm shunt on every node, and none falls back on
+ngspice's transient operating point.

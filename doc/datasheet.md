@@ -96,7 +96,7 @@ range A and CA 5 and CB 6 in range B.
 
 ## Results
 
-Every figure below comes from the CI run of commit bc07cbd on a clean clone
+Every figure below comes from the CI run of commit d270450 on a clean clone
 (`.ci/run`), whose spec/values.csv and raw files also made the plots. The
 whole-macro benches simulate the core from its extracted layout (capacitance
 only) and the bias, loop and buffer from their schematics, so their view is
@@ -127,13 +127,13 @@ brackets.
 | osc_a, osc_b | runs on the wanted mode | within 1000 ppm | -260 to -198 ppm (A), -174 to -159 ppm (B) | slow_cold, fast_cold | mixed |
 | tail_loop_pm | buffer's tail-replica loop | at least 45 deg | 73.7 deg | slow_hot | schematic |
 | bandgap_loop_pm | buffer's band-gap loop | at least 45 deg | 93.4 deg (93.4 to 96.3) | slow_cold | schematic |
-| loop_pm_a | amplitude loop phase margin, range A | at least 45 deg | 60.2 deg (60.2 to 128.7) | fast_cold | model |
-| loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 86.0 deg (86.0 to 132.0) | fast_cold | model |
-| agree_a | model amplitude against the transistors | at most 15% | 0.99% (0.20 to 0.99) | slow_cold | model, mixed |
-| agree_b | model amplitude against the transistors | at most 15% | 5.37% (0.19 to 5.37) | slow_hot | model, mixed |
-| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.0072 ppm | slow_hot | model |
+| loop_pm_a | amplitude loop phase margin, range A | at least 45 deg | 50.5 deg (50.5 to 111.0) | fast_cold | model |
+| loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 88.2 deg (88.2 to 132.0) | fast_cold | model |
+| agree_a | model amplitude against the transistors | at most 15% | 0.88% (0.21 to 0.88) | slow_cold | model, mixed |
+| agree_b | model amplitude against the transistors | at most 15% | 5.78% (0.69 to 5.78) | slow_hot | model, mixed |
+| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.026 ppm (0.012 to 0.026) | fast_cold | model |
 | jitter_a (stretch) | rms jitter, 12 kHz to 20 MHz, estimate | under 0.5 ps | 0.130 ps (0.091 to 0.130) | slow_hot | model |
-| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.020 ppm | tt | model |
+| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.243 ppm (0.202 to 0.243) | fast_cold | model |
 
 The osc rows only check the mode. A transient's zero crossings are no
 frequency measure (steady_b moved by 314 ppm between 200 and 800 points a
@@ -193,21 +193,23 @@ buffer left out of the frequency figures); the difference cancels in the
 pushing and the spread. The rows closed_pushing_a and closed_pulling_temp_a
 allow 0.02 ppm between the two, and read 0.0126 and 0.0031 ppm.
 
-The table below comes from the CI run of CICOMMIT. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+The table below comes from the CI run of d270450. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
 the small-signal margin, so it is a lower bound.
 
 | Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
 |---|---|---|---|---|---|---|---|---|
-| motional current, model (mA) | 2.126 | 2.569 | 2.271 | 1.762 | 7.336 | 8.068 | 7.366 | 6.526 |
-| motional current, transistors (mA) | 2.147 | 2.574 | 2.294 | 1.750 | 7.537 | 8.526 | 7.688 | 6.538 |
-| XO swing at the balance (V peak) | 0.211 | 0.235 | 0.210 | 0.192 | 0.250 | 0.261 | 0.241 | 0.236 |
-| throttle current (uA) | 42.5 | 37.3 | 39.6 | 47.1 | 70.3 | 46.3 | 59.6 | 91.6 |
-| loop gain at low frequency (dB) | 27.0 | 22.5 | 26.8 | 30.1 | 12.8 | 7.9 | 12.2 | 16.1 |
-| unity-gain frequency (kHz) | 194 | 66 | 156 | 325 | 116 | 26 | 91 | 234 |
-| phase margin (deg) | 84.1 | 128.7 | 92.8 | 60.2 | 109.2 | 132.0 | 112.8 | 86.0 |
-| envelope pole (Hz) | 703 | 709 | 680 | 729 | 8786 | 8336 | 8973 | 8925 |
-| settling to 2% (us) | 74 | 100 | 76 | 59 | 20 | 27 | 20 | 17 |
-| pulling above fs (ppm) | 62.4 | 58.5 | 58.7 | 66.8 | 156.4 | 149.0 | 150.0 | 164.8 |
+| motional current, model (mA) | 2.123 | 2.565 | 2.265 | 1.759 | 7.342 | 8.076 | 7.376 | 6.524 |
+| motional current, transistors (mA) | 2.140 | 2.570 | 2.285 | 1.752 | 7.573 | 8.572 | 7.726 | 6.569 |
+| XO swing at the balance (V peak) | 0.210 | 0.235 | 0.208 | 0.191 | 0.250 | 0.261 | 0.241 | 0.235 |
+| throttle current (uA) | 42.4 | 37.3 | 39.6 | 47.1 | 70.3 | 46.3 | 59.7 | 91.7 |
+| loop gain at low frequency (dB) | 27.1 | 22.8 | 26.9 | 30.2 | 13.3 | 8.3 | 12.7 | 16.6 |
+| unity-gain frequency (kHz) | 228 | 102 | 196 | 373 | 113 | 26 | 90 | 221 |
+| phase margin (deg) | 73.9 | 111.0 | 79.4 | 50.5 | 109.7 | 132.0 | 112.8 | 88.2 |
+| envelope pole (Hz) | 685 | 683 | 666 | 714 | 8278 | 7957 | 8402 | 8370 |
+| settling to 2% (us) | 79 | 106 | 83 | 64 | 20 | 28 | 20 | 17 |
+| pulling above fs (ppm) | 62.5 | 58.7 | 58.9 | 67.0 | 156.5 | 149.0 | 150.0 | 164.9 |
+| pushing, 2.25 to 2.75 V (ppm) | 0.0219 | 0.0117 | 0.0219 | 0.0262 | - | - | - | - |
+| spread over temperature (ppm) | 0.232 | 0.202 | 0.203 | 0.243 | - | - | - | - |
 | small-signal margin | 5.65 | 5.76 | 5.92 | 4.43 | 2.78 | 2.52 | 2.84 | 2.55 |
 | start-up from thermal noise (us) | 703 | 689 | 673 | 948 | 130 | 151 | 127 | 149 |
 
@@ -232,7 +234,7 @@ rppd and rsil resistor makes noise.
 
 ## Plots
 
-Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit 6b49f0c. The
+Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit d270450. The
 layout plot comes from layout/kusxo_core.py.
 
 ![Port resistance against frequency](port_resistance.png)
@@ -249,7 +251,10 @@ layout plot comes from layout/kusxo_core.py.
 
 ## Open items
 
-- The CI run of 6b49f0c took 126.2 CPU minutes against the budget of 120.
+- The CI run of d270450 took 134.8 CPU minutes against the budget of 120. The
+  model's frequency figures now run the level grid at four more conditions a
+  corner, which took model_a from 554 to 1155 s of ngspice time, and the
+  planted OTA fault runs model_a again at every corner (1277 s).
 - At fast_cold, mismatch draws of balance_b can stop in the core's Q1 after the
   step to the upper level (doc/failures.md); CI runs the draws at tt only.
 - The rule script's two rows of the drawn core (LU.b tie distance and metal

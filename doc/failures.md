@@ -424,3 +424,16 @@ in range B, and the VCE by at most 0.3% (dev runs of 37675a1). A run took 33 to
 With the buffer gone, range A at fast_cold no longer needs 100 points a cycle:
 at 50 the balance moved by 0.2% and the VCE by 0.1%, and the run took 34 s
 instead of 69 s (dev run).
+
+**Over the budget again with the conditions' own balances.** The CI run of
+d270450 took 134.8 CPU minutes. The model now runs the level grid and its
+balance at 2.25 and 2.75 V and at -40 and 125 C for each corner, so model_a
+rose from 554 s of ngspice time (CI run of bc07cbd) to 1155 s, while model_b
+fell from 650 s to 349 s. The planted OTA fault reruns model_a at every corner
+(1277 s), and at fast_cold 152 s went to small runs that stopped at 125 C and
+ran again part by part. Five of the 16 conditions needed a second grid because
+their balance lay more than 1.5 steps from the corner's. Not mended. The
+conditions' level runs (about 150 s a corner at tt) are the cost to cut, by
+centring each condition's grid nearer its balance and by shorter holds where
+the reactance moves by less than the 0.02 ppm that the closed-loop comparison
+allows.
