@@ -470,6 +470,18 @@ def small_attempt(bench, spec, lines, name, wanted):
     return {raw: rawfile.read_all(bench.folder / f"{raw}.raw") for raw in wanted}
 
 
+def keep_failed(bench, name, suffix, note):
+    """Keep a failed run's log beside the retries, and note the retry on stderr.
+
+    The note leaves out ngspice's own words, so that the bench's log reads as a
+    retry and not as a failed simulation.
+    """
+    kept = bench.folder / f"{name}_{suffix}.log"
+    if (bench.folder / f"{name}.log").exists():
+        (bench.folder / f"{name}.log").replace(kept)
+    print(f"{bench.folder.name} {name}: {note} ({kept.name})", file=sys.stderr)
+
+
 def small_part(bench, spec, throttle, hold, start, part, name, wanted, ladder, failures):
     """One part with the first setting of the ladder that solves it."""
     for options, nodeset in ladder:
@@ -479,12 +491,7 @@ def small_part(bench, spec, throttle, hold, start, part, name, wanted, ladder, f
         except (ModelError, RawFileError, KeyError) as error:
             label = f"{options}{'' if nodeset else ', no nodeset'}"
             failures.append(f"{name} with {label}: {error}")
-            kept = bench.folder / f"{name}_setting{len(failures)}.log"
-            if (bench.folder / f"{name}.log").exists():
-                (bench.folder / f"{name}.log").replace(kept)
-            # a note without ngspice's own words, so that the bench's log reads as a retry
-            print(f"{bench.folder.name} {name}: '{label}' did not solve, next setting ({kept.name})",
-                  file=sys.stderr)
+            keep_failed(bench, name, f"setting{len(failures)}", f"'{label}' did not solve, next setting")
     raise ModelError(f"{name}: no solver setting solved it: " + "; ".join(failures))
 
 
@@ -508,11 +515,7 @@ def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SO
         transfer = transfer_curve(plots["transfer"])
     except (ModelError, RawFileError, KeyError) as error:
         failures.append(f"{name}: {error}")
-        kept = bench.folder / f"{name}_whole.log"
-        if (bench.folder / f"{name}.log").exists():
-            (bench.folder / f"{name}.log").replace(kept)
-        print(f"{bench.folder.name} {name}: the whole run did not solve, part by part next ({kept.name})",
-              file=sys.stderr)
+        keep_failed(bench, name, "whole", "the whole run did not solve, part by part next")
     else:
         pins = plots["pins"][-1]
         bench.operating = (float(pins["v(xo)"][0]), float(pins["v(xi)"][0]))

@@ -264,6 +264,7 @@ class LadderBench:
 
     def run(self, deck, setting, netlist=None, header=None, name="run"):
         self.settings.append(setting)
+        (self.folder / f"{name}.log").write_text(setting)
         part = int(re.search(r"part=(\d+)", setting).group(1))
         self.hold = float(re.search(r" hold=(\S+)", setting).group(1))
         key = (part, round(self.hold, 6) if part == model.PART_POINT else None)
@@ -321,6 +322,10 @@ def test_small_run_part_by_part_after_a_failure(monkeypatch, tmp_path, capsys):
     assert bench.operating == (0.61, 0.57)
     notes = capsys.readouterr().err
     assert notes.count("did not solve") == 3 and "error" not in notes.lower()
+    # each failed run's log is kept beside the retries, with the setting it ran
+    assert "part=0" in (tmp_path / "small_0_whole.log").read_text()
+    kept = sorted(path.name for path in tmp_path.glob("small_0_point4_setting*.log"))
+    assert len(kept) == 2 and "klu" in (tmp_path / kept[1]).read_text()
     # the product's ladder starts with the Sparse solver's setting that the sign-off corners solve
     assert model.SOLVER_LADDER[0] == (".options gmin=1e-10 rshunt=1e12", True)
 
