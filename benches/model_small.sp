@@ -37,9 +37,10 @@ Iport XO XI DC 0 AC {ac_port}
 .control
 set filetype=binary
 
-* part 0 runs every analysis below; parts 1 to 5 run one each, with the gate
-* at the level that setting.inc gives, for the model's retries of a failed run
-if part = 0
+* part 0 runs every analysis below and part 6 its operating points alone;
+* parts 1 to 5 run one each, with the gate at the level that setting.inc gives,
+* for the model's retries of a failed run
+if part = 0 | part = 6
 * throttle current against the hold level
 * An operating point at the hold level, then the gate stepped down and up with
 * alter. After a reset the points below the hold level failed in the core's Q1
@@ -61,6 +62,8 @@ if part = 0
   op
   write transfer.raw i(vloop) v(xdut.xloop.hold_gate)
   unset appendwrite
+end
+if part = 0
 
 * loop blocks, one source at a time
   alterparam ac_gate=1

@@ -231,6 +231,9 @@ class Range:
     check_time: tuple
     points: int = 50
     frequency_conditions: bool = False
+    # How the balance moves off the corner's: the motional current's log per volt
+    # and per kelvin, the throttle current per volt and per kelvin
+    condition_moves: tuple = (0.0, 0.0, 0.0, 0.0)
 
 
 # Starting points are the model's balances in the CI run of 6b49f0c and the pin
@@ -248,6 +251,9 @@ RANGES = {
         amplitude_step=0.06, throttle_step=1.0e-6,
         level_time=1.5e-6, window=0.3e-6, check_time=(2.2e-6, 2.2e-6),
         frequency_conditions=True,
+        # fitted to the condition balances of the CI run of d270450 (all four
+        # corners), which they give within 0.6% and 0.5 uA
+        condition_moves=(0.05, 0.000757, 3.2e-6, -14.5e-9),
     ),
     "b": Range(
         name="b", f0=305.28e6, r1=10.9, l1=90.6e-6, c1=3.0e-15,
@@ -447,6 +453,7 @@ SOLVER_LADDER = (
 PART_POINT = 1
 PART_AC = {"gate": 2, "hold": 3, "mirror": 4}
 PART_STARTUP = 5
+PART_POINTS = 6
 SMALL_RAWS = ("pins", "transfer", "gate", "hold", "mirror", "startup")
 
 
@@ -495,8 +502,8 @@ def small_part(bench, spec, throttle, hold, start, part, name, wanted, ladder, f
     raise ModelError(f"{name}: no solver setting solved it: " + "; ".join(failures))
 
 
-def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SOLVER_LADDER):
-    """Operating points and AC runs of the cut loop.
+def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SOLVER_LADDER, ac=True):
+    """Operating points and AC runs of the cut loop, or without ac its operating points alone.
 
     XO and XI start from a nodeset at the bench's last operating point, or at
     guess before its first. In range B at 2.75 V and 125 C on the slow process
@@ -506,11 +513,12 @@ def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SO
     after a failure (SOLVER_LADDER).
     """
     start = bench.operating or guess
-    wanted = ["pins", "transfer", *PART_AC] + (["startup"] if startup else [])
+    wanted = ["pins", "transfer", *(PART_AC if ac else ())] + (["startup"] if startup else [])
     options, nodeset = ladder[0]
     failures = []
+    whole = 0 if ac or startup else PART_POINTS
     try:
-        plots = small_attempt(bench, spec, small_setting(throttle, hold, start, startup, 0, options, nodeset),
+        plots = small_attempt(bench, spec, small_setting(throttle, hold, start, startup, whole, options, nodeset),
                               name, wanted)
         transfer = transfer_curve(plots["transfer"])
     except (ModelError, RawFileError, KeyError) as error:
@@ -529,7 +537,7 @@ def small_run(bench, spec, throttle, hold, guess, name, startup=False, ladder=SO
         points += part["transfer"]
         if step == 0:
             pins = part["pins"][-1]
-    parts = dict(PART_AC, **({"startup": PART_STARTUP} if startup else {}))
+    parts = dict(PART_AC if ac else {}, **({"startup": PART_STARTUP} if startup else {}))
     for raw, number in parts.items():
         small_part(bench, spec, throttle, hold, start, number, f"{name}_{raw}", [raw], ladder, failures)
         (bench.folder / f"{raw}.raw").replace(bench.folder / f"{raw}_part.raw")
@@ -635,8 +643,13 @@ class Balance:
 FITTED = ("resistance", "reactance", "hold", "out", "thr", "gate", "xo", "xi", "swing", "core")
 
 
-def find_balance(bench, spec, center, pins, report, label="", startup=False, tolerance=1.5):
+def find_balance(bench, spec, center, pins, report, label="", startup=False, tolerance=1.5, ac=True,
+                 slopes=None, transfer=None):
     """Level runs on a grid around center (motional current, throttle), and the balance there.
+
+    With slopes (another balance's fits), the grid is one row at the centre's
+    throttle, and the throttle slopes come from those fits (row_fits). A given
+    transfer stands in for the first grid's small run at its centre.
 
     A balance more than tolerance grid steps from the centre in either axis is
     taken as the centre of another grid, at most 3 steps away in each axis,
@@ -645,7 +658,7 @@ def find_balance(bench, spec, center, pins, report, label="", startup=False, tol
     """
     for attempt in range(3):
         balance = grid_balance(bench, spec, center, pins, report, label, f"grid{attempt}_" if attempt else "",
-                               startup)
+                               startup, ac, slopes, None if attempt else transfer)
         amplitude_steps = (balance.amplitude / center[0] - 1) / spec.amplitude_step
         throttle_steps = (balance.throttle - center[1]) / spec.throttle_step
         if max(abs(amplitude_steps), abs(throttle_steps)) <= tolerance:
@@ -658,29 +671,51 @@ def find_balance(bench, spec, center, pins, report, label="", startup=False, tol
     raise ModelError(f"{label}no balance within {tolerance:g} steps of any of three level grids")
 
 
-def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False):
+def row_fits(rows, throttle, slopes):
+    """Fits a + b x + c y + d x y from one row of two levels at one throttle y0: the
+    line through the two levels at y0, with the throttle slope c + d x of slopes."""
+    fits = {}
+    for key in FITTED:
+        (x0, v0), (x1, v1) = [(row["amplitude"], row[key]) for row in rows]
+        per_amplitude = (v1 - v0) / (x1 - x0)
+        _, _, per_throttle, cross = slopes[key]
+        fits[key] = np.array([v0 - per_amplitude * x0 - per_throttle * throttle,
+                              per_amplitude - cross * throttle, per_throttle, cross])
+    return fits
+
+
+def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False, ac=True, slopes=None,
+                 transfer=None):
     """One level grid and its balance. The loop's static transfer is taken at the
     grid's centre and again at the first balance, and the balance is solved once more
-    on it. With startup, the last run also gives the start-up margin (startup.raw)."""
+    on it. With ac, the last run also gives the loop blocks' AC responses, and with
+    startup the start-up margin (startup.raw). With slopes, the grid is one row at
+    the centre's throttle (row_fits). A given transfer stands in for the first
+    small run, which only places the second."""
     amplitude0, throttle0 = center
     amplitudes = (amplitude0 * (1 - spec.amplitude_step), amplitude0 * (1 + spec.amplitude_step))
+    throttles = (throttle0,) if slopes else (throttle0 - spec.throttle_step, throttle0 + spec.throttle_step)
     rows = []
-    for index, throttle in enumerate((throttle0 - spec.throttle_step, throttle0 + spec.throttle_step)):
+    for index, throttle in enumerate(throttles):
         rows += level_run(bench, spec, throttle, amplitudes, pins, f"{prefix}{index}")
     for row in rows:
         report(f"{label}level {row['amplitude'] * 1e3:.4g} mA, throttle {row['throttle'] * 1e6:.4g} uA:"
                f" {row['resistance']:.4g} {row['reactance']:+.4g}j ohm, hold {row['hold']:.4g} V,"
                f" XO {row['swing']:.4g} V, core {row['core'] * 1e3:.4g} mA")
-    x = [row["amplitude"] for row in rows]
-    y = [row["throttle"] for row in rows]
-    fits = {key: bilinear(x, y, [row[key] for row in rows]) for key in FITTED}
+    if slopes:
+        fits = row_fits(rows, throttle0, slopes)
+    else:
+        x = [row["amplitude"] for row in rows]
+        y = [row["throttle"] for row in rows]
+        fits = {key: bilinear(x, y, [row[key] for row in rows]) for key in FITTED}
 
-    transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), pins,
-                         f"{prefix}small_0")
+    if transfer is None:
+        transfer = small_run(bench, spec, throttle0, evaluate(fits["hold"], amplitude0, throttle0), pins,
+                             f"{prefix}small_0", ac=False)
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1, center)
     transfer = small_run(bench, spec, throttle, evaluate(fits["hold"], amplitude, throttle),
                          (evaluate(fits["xo"], amplitude, throttle), evaluate(fits["xi"], amplitude, throttle)),
-                         f"{prefix}small_1", startup)
+                         f"{prefix}small_1", startup, ac=ac)
     amplitude, throttle = solve_balance(fits["resistance"], fits["hold"], transfer, spec.r1,
                                         (amplitude, throttle))
     balance = Balance(amplitude, throttle, fits, bench)
@@ -698,53 +733,74 @@ SUPPLIES = {"low": 2.25, "high": 2.75}
 TEMPERATURES = {"cold": -40, "hot": 125}
 
 
+def condition_center(spec, corner, supply, temperature):
+    """The corner's balance moved to another supply and temperature by the range's
+    condition_moves: the motional current by a factor, the throttle by a sum."""
+    per_volt, per_kelvin, throttle_per_volt, throttle_per_kelvin = spec.condition_moves
+    volts, kelvins = supply - corner.bench.supply, temperature - corner.bench.temperature
+    return (corner.amplitude * math.exp(per_volt * volts + per_kelvin * kelvins),
+            corner.throttle + throttle_per_volt * volts + throttle_per_kelvin * kelvins)
+
+
 def frequency_conditions(bench, spec, corner, report):
     """Balances at both supply ends (corner temperature) and both temperature ends (corner supply).
 
-    Each condition runs the corner's level grid again, centred on the corner's
-    balance, so that its reactance comes from its own large-signal balance. A
-    condition that is the corner itself takes the corner's balance. The pins
-    start at the corner's means moved by the change of their operating point,
-    because a level run that starts 0.15 V off (125 C to -40 C) still rang after
-    1.5 us and put the balance ten throttle steps away.
+    Each condition, the corner's own among them, runs one level row, so that
+    its reactance comes from its own large-signal balance. The row's two levels
+    sit at the corner's balance moved to the condition (condition_center), and
+    the throttle slopes come from the corner's grid, because the balance lies
+    within half a step of the row's throttle. All the pullings that the pushing
+    and the spread compare come from such rows: a row read about 0.02 ohm off
+    the two-row grids at every condition (0.005 to 0.010 ppm), which cancels
+    between rows but not between a row and a grid (dev runs, doc/failures.md,
+    CI time). A condition that is the corner itself takes the corner's row.
+    The runs leave out the AC runs, which only the corner's grid uses, and the
+    pins run, at the row's throttle and the corner's hold level, stands in for
+    the first small run. The pins start at the corner's means moved by the
+    change of their operating point, because a level run that starts 0.15 V off
+    (125 C to -40 C) still rang after 1.5 us and put the balance ten throttle
+    steps away.
     """
     pins = (corner.value("xo"), corner.value("xi"))
-    center = (corner.amplitude, corner.throttle)
     reference = corner.bench.operating
     conditions = [(name, supply, bench.temperature) for name, supply in SUPPLIES.items()]
     conditions += [(name, bench.supply, temperature) for name, temperature in TEMPERATURES.items()]
-    balances = {}
-    for name, supply, temperature in conditions:
-        if math.isclose(supply, bench.supply) and math.isclose(temperature, bench.temperature):
-            balances[name] = corner
+    balances, found = {}, {}
+    for name, supply, temperature in [("corner", bench.supply, bench.temperature)] + conditions:
+        same = [key for key in found if math.isclose(key[0], supply) and math.isclose(key[1], temperature)]
+        if same:
+            balances[name] = found[same[0]]
             continue
         other = bench.condition(name, supply, temperature)
         other.operating = reference
-        small_run(other, spec, corner.throttle, corner.value("hold"), pins, "pins")
+        center = condition_center(spec, corner, supply, temperature)
+        transfer = small_run(other, spec, center[1], corner.value("hold"), pins, "pins", ac=False)
         moved = [pin + now - before for pin, now, before in zip(pins, other.operating, reference)]
-        balances[name] = find_balance(other, spec, center, moved, report, f"{supply:g} V, {temperature:g} C: ")
+        balances[name] = found[(supply, temperature)] = find_balance(
+            other, spec, center, moved, report, f"{supply:g} V, {temperature:g} C: ", ac=False,
+            slopes=corner.fits, transfer=transfer)
     return balances
 
 
 
-def pushing_and_spread(corner, pullings):
+def pushing_and_spread(pullings):
     """Pushing (high supply less low) and the spread of the pulling over the corner and both
     temperature ends, from the pulling at each condition."""
-    over_temperature = [corner] + [pullings[name] for name in TEMPERATURES]
+    over_temperature = [pullings[name] for name in ("corner", *TEMPERATURES)]
     return pullings["high"] - pullings["low"], max(over_temperature) - min(over_temperature)
 
 
 def frequency_figures(spec, corner, balances):
-    """Pulling at the corner's balance and, where the conditions ran, at each of them,
-    with the pushing over the supply and the spread over temperature."""
+    """Pulling at the corner's balance and, where the conditions ran, at each of them
+    (the corner's own condition row among them), with the pushing over the supply and
+    the spread over temperature."""
     figures = [f"pulling_ppm = {corner.pulling(spec):.6g}"]
     if not balances:
         return figures
     for name, balance in balances.items():
         figures += [f"amp_{name}_ma = {balance.amplitude * 1e3:.6g}",
                     f"pulling_{name}_ppm = {balance.pulling(spec):.6g}"]
-    pushing, spread = pushing_and_spread(corner.pulling(spec),
-                                         {name: balance.pulling(spec) for name, balance in balances.items()})
+    pushing, spread = pushing_and_spread({name: balance.pulling(spec) for name, balance in balances.items()})
     return figures + [f"pushing_ppm = {abs(pushing):.6g}", f"pulling_temp_ppm = {spread:.6g}"]
 
 
@@ -791,9 +847,9 @@ def closed_reference(bench, spec, report):
     corner = find_balance(bench, spec, (amplitude0, throttle0), (xo0, xi0), report)
     balances = frequency_conditions(bench, spec, corner, report)
     model, closed, figures = {}, {}, []
-    for name, balance in [("corner", corner)] + list(balances.items()):
+    for name, balance in balances.items():
         model[name] = balance.pulling(spec)
-        if balance is corner and name != "corner":
+        if balance is balances["corner"] and name != "corner":
             closed[name] = closed["corner"]
             continue
         amplitude, reactance = closed_pair(spec, balance, report, f"{balance.bench.supply:g} V,"
@@ -803,8 +859,8 @@ def closed_reference(bench, spec, report):
                     f"closed_amp_{name}_ma = {amplitude * 1e3:.6g}",
                     f"pulling_{name}_ppm = {model[name]:.6g}",
                     f"closed_pulling_{name}_ppm = {closed[name]:.6g}"]
-    pushing, spread = pushing_and_spread(model["corner"], model)
-    closed_pushing, closed_spread = pushing_and_spread(closed["corner"], closed)
+    pushing, spread = pushing_and_spread(model)
+    closed_pushing, closed_spread = pushing_and_spread(closed)
     return figures + [
         f"pushing_ppm = {abs(pushing):.6g}",
         f"closed_pushing_ppm = {abs(closed_pushing):.6g}",

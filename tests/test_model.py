@@ -87,7 +87,8 @@ def test_pushing_and_spread_over_temperature():
     spec = model.RANGES["a"]
     # 0.38 ppm an ohm near 166 ohm, so 1 ohm more capacitive reads about 0.38 ppm higher
     corner = balance_with_reactance(-166.0)
-    balances = {"low": balance_with_reactance(-165.5, 2.09e-3), "high": balance_with_reactance(-166.5, 2.15e-3),
+    balances = {"corner": balance_with_reactance(-166.0),
+                "low": balance_with_reactance(-165.5, 2.09e-3), "high": balance_with_reactance(-166.5, 2.15e-3),
                 "cold": balance_with_reactance(-167.0), "hot": balance_with_reactance(-164.0)}
     values = figure_values(model.frequency_figures(spec, corner, balances))
     ppm = {name: balance.pulling(spec) for name, balance in balances.items()}
@@ -95,14 +96,17 @@ def test_pushing_and_spread_over_temperature():
     assert values["pushing_ppm"] == pytest.approx(0.38, rel=0.02)
     assert values["pulling_temp_ppm"] == pytest.approx(ppm["cold"] - ppm["hot"], rel=1e-5)
     assert values["amp_high_ma"] == pytest.approx(2.15)
-    # the supply ends swapped give the same pushing, and the corner takes part in the spread
+    # the supply ends swapped give the same pushing, and the corner's row takes part in the spread
     swapped = dict(balances, low=balances["high"], high=balances["low"])
     assert figure_values(model.frequency_figures(spec, corner, swapped))["pushing_ppm"] == pytest.approx(
         values["pushing_ppm"], rel=1e-5)
-    colder = dict(balances, cold=balance_with_reactance(-165.0))
-    values = figure_values(model.frequency_figures(spec, balance_with_reactance(-168.0), colder))
+    colder = dict(balances, cold=balance_with_reactance(-165.0), corner=balance_with_reactance(-168.0))
+    values = figure_values(model.frequency_figures(spec, corner, colder))
     assert values["pulling_temp_ppm"] == pytest.approx(
         model.RANGES["a"].c1 / 2 * 2 * math.pi * spec.f0 * 4.0 * 1e6, rel=1e-5)
+    # the corner's own pulling comes from its grid, and the spread from its row
+    assert values["pulling_ppm"] == pytest.approx(corner.pulling(spec))
+    assert values["pulling_corner_ppm"] == pytest.approx(colder["corner"].pulling(spec))
     # without conditions only the corner's pulling is given
     assert list(figure_values(model.frequency_figures(spec, corner, {}))) == ["pulling_ppm"]
 
@@ -122,15 +126,16 @@ def test_condition_rewrites_supply_and_temperature(tmp_path):
 
 def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     runs = []
-    def find(bench, spec, center, pins, report, label="", startup=False):
-        runs.append((bench.supply, bench.temperature, center, startup, pins))
+    def find(bench, spec, center, pins, report, label="", startup=False, ac=True, slopes=None, transfer=None):
+        runs.append((bench.supply, bench.temperature, center, startup, pins, ac, slopes, transfer))
         return balance_with_reactance(-160.0)
     # operating points 0.2 V higher at -40 C than at the corner (125 C); each
-    # condition's first run starts from the corner's
+    # condition's first run starts from the corner's, at the row's throttle
     starts = []
-    def small(bench, *args, **kwargs):
-        starts.append(bench.operating)
+    def small(bench, spec, throttle, hold, guess, name, **kwargs):
+        starts.append((bench.operating, kwargs.get("ac", True), throttle))
         bench.operating = (1.00, 0.95) if bench.temperature < 0 else (0.82, 0.76)
+        return ("transfer", bench.temperature, bench.supply)
     monkeypatch.setattr(model, "find_balance", find)
     monkeypatch.setattr(model, "small_run", small)
     header = ".temp 125\n.param vdd=2.25\n"
@@ -142,15 +147,79 @@ def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     corner.fits["xo"] = np.array([0.6, 0, 0, 0])
     corner.fits["xi"] = np.array([0.57, 0, 0, 0])
     balances = model.frequency_conditions(bench, model.RANGES["a"], corner, print)
-    assert balances["low"] is corner and balances["hot"] is corner
-    assert sorted(run[:2] for run in runs) == [(2.25, -40), (2.75, 125)]
-    assert all(run[2] == (2.5e-3, 38e-6) for run in runs)
-    # the start-up margin is the corner's own, so no condition asks for it
-    assert not any(run[3] for run in runs)
+    # the corner's own row stands for both ends that are the corner
+    assert balances["low"] is balances["corner"] and balances["hot"] is balances["corner"]
+    assert balances["corner"] is not corner
+    assert sorted(run[:2] for run in runs) == [(2.25, -40), (2.25, 125), (2.75, 125)]
+    # each grid is centred on the corner's balance moved to its condition
+    centers = {run[:2]: run[2] for run in runs}
+    spec = model.RANGES["a"]
+    assert centers[(2.75, 125)] == pytest.approx(model.condition_center(spec, corner, 2.75, 125))
+    assert centers[(2.25, -40)] == pytest.approx(model.condition_center(spec, corner, 2.25, -40))
+    # the start-up margin and the AC runs are the corner's own, so no condition asks for them
+    assert not any(run[3] or run[5] for run in runs)
+    # each condition is one row, with the throttle slopes of the corner's grid
+    assert all(run[6] is corner.fits for run in runs)
+    # each row's first transfer is its own pins run's
+    assert all(run[7] == ("transfer", run[1], run[0]) for run in runs)
     # the pins move with their operating point
-    pins = {run[1]: run[4] for run in runs}
-    assert pins[-40] == pytest.approx((0.8, 0.77)) and pins[125] == pytest.approx((0.62, 0.58))
-    assert starts == [(0.80, 0.75), (0.80, 0.75)]
+    pins = {run[:2]: run[4] for run in runs}
+    assert pins[(2.25, -40)] == pytest.approx((0.8, 0.77)) and pins[(2.75, 125)] == pytest.approx((0.62, 0.58))
+    assert starts == [((0.80, 0.75), False, pytest.approx(centers[run[:2]][1])) for run in runs]
+
+
+def test_row_fits_take_the_row_and_the_other_grids_throttle_slopes():
+    # the other grid: v = 1 + 2 x + 3 y + 4 x y; the row at y0 = 0.5 reads
+    # 10 + 5 x, whose own slope in x (5) differs from the grid's there (2 + 4 y0 = 4)
+    slopes = {key: np.array([1.0, 2.0, 3.0, 4.0]) for key in model.FITTED}
+    rows = [{key: 10 + 5 * x for key in model.FITTED} | {"amplitude": x} for x in (2.0, 1.0)]
+    fits = model.row_fits(rows, 0.5, slopes)
+    for x in (1.0, 1.7, 2.5):
+        assert model.evaluate(fits["resistance"], x, 0.5) == pytest.approx(10 + 5 * x)
+        # off the row, the value moves with the other grid's throttle slope 3 + 4 x
+        assert model.evaluate(fits["reactance"], x, 0.8) == pytest.approx(10 + 5 * x + 0.3 * (3 + 4 * x))
+    assert model.gradient(fits["hold"], 1.5, 0.5) == pytest.approx((5.0, 3 + 4 * 1.5))
+
+
+def test_grid_with_slopes_runs_one_row_at_the_centre(monkeypatch, tmp_path):
+    spec = model.RANGES["a"]
+    calls = []
+    def level_run(bench, spec, throttle, amplitudes, presets, index):
+        calls.append(throttle)
+        # the port resistance crosses -R1 at 2.1 mA
+        return [{key: 0.3 for key in model.FITTED} | {"amplitude": a, "throttle": throttle,
+                 "resistance": -spec.r1 + 10e3 * (a - 2.1e-3), "reactance": -165.0, "swing": 0.2, "core": 3e-4}
+                for a in amplitudes]
+    monkeypatch.setattr(model, "level_run", level_run)
+    # the loop returns the row's throttle at any hold level
+    monkeypatch.setattr(model, "small_run", lambda *args, **kwargs: lambda level: 41e-6)
+    slopes = {key: np.array([0.0, 0.0, 0.0, 0.0]) for key in model.FITTED}
+    slopes["resistance"] = np.array([0.0, 0.0, 1e6, 0.0])
+    balance = model.grid_balance(None, spec, (2.0e-3, 41e-6), (0.7, 0.7), print, "", "", slopes=slopes)
+    assert calls == [41e-6]
+    assert balance.amplitude == pytest.approx(2.1e-3) and balance.throttle == pytest.approx(41e-6)
+
+
+def test_condition_center_moves_the_corner_balance():
+    spec = model.RANGES["a"]
+    bench = model.Bench(".", "", "", "tt", 27, 2.5)
+    corner = balance_with_reactance(-165.0, 2.0e-3, 40e-6)
+    corner.bench = bench
+    # the corner itself stays put
+    assert model.condition_center(spec, corner, 2.5, 27) == pytest.approx((2.0e-3, 40e-6))
+    per_volt, per_kelvin, throttle_per_volt, throttle_per_kelvin = spec.condition_moves
+    # supply alone: up with the supply, in both the current and the throttle
+    amplitude, throttle = model.condition_center(spec, corner, 2.75, 27)
+    assert amplitude == pytest.approx(2.0e-3 * math.exp(0.25 * per_volt))
+    assert throttle == pytest.approx(40e-6 + 0.25 * throttle_per_volt)
+    # temperature alone: more current and less throttle when hot, the other way round when cold
+    hot, cold = model.condition_center(spec, corner, 2.5, 125), model.condition_center(spec, corner, 2.5, -40)
+    assert hot[0] == pytest.approx(2.0e-3 * math.exp(98 * per_kelvin)) and hot[1] < 40e-6
+    assert cold[0] == pytest.approx(2.0e-3 * math.exp(-67 * per_kelvin)) and cold[1] > 40e-6
+    # the range's moves: a few percent a volt, about 13% and 2.4 uA from -40 to 125 C
+    assert 0.03 < per_volt < 0.08 and math.exp(165 * per_kelvin) == pytest.approx(1.133, abs=0.01)
+    assert 165 * throttle_per_kelvin == pytest.approx(-2.4e-6, abs=0.3e-6)
+    assert throttle_per_volt == pytest.approx(3.2e-6, abs=1e-6)
 
 
 def test_starting_point_of_a_corner_off_the_sign_off_set():
@@ -174,10 +243,10 @@ def test_closed_balance_between_two_levels():
 
 
 def test_pushing_keeps_its_sign_and_spread_takes_the_corner():
-    pullings = {"low": 62.606, "high": 62.618, "cold": 62.728, "hot": 62.484}
-    pushing, spread = model.pushing_and_spread(62.612, pullings)
+    pullings = {"corner": 62.612, "low": 62.606, "high": 62.618, "cold": 62.728, "hot": 62.484}
+    pushing, spread = model.pushing_and_spread(pullings)
     assert pushing == pytest.approx(0.012) and spread == pytest.approx(0.244)
-    pushing, spread = model.pushing_and_spread(62.9, dict(pullings, low=62.618, high=62.606))
+    pushing, spread = model.pushing_and_spread(dict(pullings, corner=62.9, low=62.618, high=62.606))
     assert pushing == pytest.approx(-0.012) and spread == pytest.approx(62.9 - 62.484)
 
 
@@ -196,7 +265,8 @@ def test_check_drift_between_windows():
 def test_balance_far_from_its_grid_runs_another_grid(monkeypatch):
     spec = model.RANGES["a"]
     centres, answers = [], []
-    def grid(bench, spec, center, pins, report, label, prefix, startup=False):
+    def grid(bench, spec, center, pins, report, label, prefix, startup=False, ac=True, slopes=None,
+             transfer=None):
         centres.append((center, prefix))
         amplitude, throttle = answers.pop(0)
         return balance_with_reactance(-165.0, amplitude, throttle)
@@ -292,7 +362,7 @@ def ladder_bench(monkeypatch, tmp_path, fails, whole_points=None):
         if path.name != "transfer.raw":
             return [LadderPlot([bench.hold])]
         part = int(re.search(r"part=(\d+)", bench.settings[-1]).group(1))
-        return [LadderPlot(levels if part == 0 else [bench.hold])]
+        return [LadderPlot(levels if part in (0, model.PART_POINTS) else [bench.hold])]
     monkeypatch.setattr(model.rawfile, "read_all", read_all)
     monkeypatch.setattr(model, "setting", lambda spec, lines: "\n".join(lines))
     return bench
@@ -345,6 +415,18 @@ def test_small_run_fails_when_every_setting_fails_a_part(monkeypatch, tmp_path):
         model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "small_0")
     assert str(error.value).count("timestep too small") == 1 + ladder
     assert bench.operating is None
+
+
+def test_small_run_without_ac_runs_its_points_alone(monkeypatch, tmp_path):
+    bench = ladder_bench(monkeypatch, tmp_path, {})
+    transfer = model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "pins", ac=False)
+    assert transfer(0.36) == pytest.approx(2e-3 * 0.06)
+    assert len(bench.settings) == 1 and f".csparam part={model.PART_POINTS}" in bench.settings[0]
+    # after a failure, the five points one by one and no AC run
+    bench = ladder_bench(monkeypatch, tmp_path, {(model.PART_POINTS, None): 1})
+    model.small_run(bench, model.RANGES["a"], 40e-6, 0.35, (0.6, 0.55), "pins", ac=False)
+    parts = [int(re.search(r"part=(\d+)", setting).group(1)) for setting in bench.settings]
+    assert parts == [model.PART_POINTS] + [model.PART_POINT] * 5
 
 
 def test_small_run_with_too_few_transfer_points_goes_part_by_part(monkeypatch, tmp_path):
