@@ -342,16 +342,17 @@ corners named; the others from the CI run that the README names.
        not follow the balance amplitude, and closed-loop balances at tt gave
        0.057 ppm of pushing against the model's 0.008.
      - medium
-     - Fixed. The model runs its level grid and balance again at both supply
-       ends and both temperature ends, and takes each condition's load
-       capacitance from the port reactance at that condition's own
+     - Fixed. The model runs a level row and its balance at the corner and at
+       both supply ends and both temperature ends, and takes each condition's
+       load capacitance from the port reactance at that condition's own
        large-signal balance. ``make closed`` holds the whole macro, buffer
-       included, 1.5% either side of each of those balances at tt (commit
-       53190b2): pushing
-       0.0093 ppm against the model's 0.0219, spread over temperature 0.2347
-       against 0.2317 ppm, within the 0.02 ppm of rows closed_pushing_a and
-       closed_pulling_temp_a. The review's 0.057 ppm was taken before the bank
-       change of R15 and was not rerun.
+       included, 1.5% either side of each of those balances at tt (dev run of
+       cfd6acb): pushing 0.0092 ppm against the model's 0.0212, spread over
+       temperature 0.2343 against 0.2221 ppm, within the 0.02 ppm of rows
+       closed_pushing_a and closed_pulling_temp_a (0.0120 and 0.0122 ppm;
+       0.0126 and 0.0031 ppm with the two-row grids of commit 53190b2). The
+       review's 0.057 ppm was taken before the bank change of R15 and was not
+       rerun.
      - pushing_a, pulling_temp_a; closed_pushing_a and closed_pulling_temp_a
        (benches/model_closed.toml, tt)
    * - R18
@@ -389,12 +390,17 @@ corners named; the others from the CI run that the README names.
      - The clean-clone CI took 125.3 CPU minutes against the budget of 120,
        3170 s of it in the balance benches.
      - medium
-     - Fixed, then missed again. The balance benches simulate the macro with the buffer replaced
+     - Fixed. The balance benches simulate the macro with the buffer replaced
        by its load, which moved their balance by at most 0.55% and VCE by
        0.3%, and halved each run. The buffer's VCE across mismatch moved to
        the buffer benches (vce_buffer_a/b). Range A's balance runs at 50
-       points a cycle at every corner. Each cut is in doc/failures.md (CI time).
-       The CI run of bc07cbd took 102.1 CPU minutes. The model of R17 then
-       took the CI run of d270450 to 134.8 CPU minutes, which stands open in
-       signoff/pending.
+       points a cycle at every corner. The CI run of bc07cbd took 102.1 CPU
+       minutes. The model of R17 then took the CI run of d270450 to 134.8.
+       Each of its conditions now runs one level row near its own balance
+       instead of a grid centred on the corner's, without AC runs, which
+       halved model_a and its rerun under the OTA fault. The clean-clone CI
+       run of cfd6acb took 94.1 CPU minutes. pushing_a and pulling_temp_a
+       moved by up to 0.010 ppm with that cut, more than 1% of their value,
+       and ``make closed`` still reads them within 0.013 ppm of the
+       closed-loop pairs. Each cut is in doc/failures.md (CI time).
      - the CI log

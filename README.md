@@ -61,7 +61,7 @@ one in 100 ns with 12 mV, and one in 30 ns took the preamplifier's pair to
 
 ## Results
 
-Every figure below comes from the CI run of commit d270450 on a clean clone
+Every figure below comes from the CI run of commit cfd6acb on a clean clone
 (`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
 SIGNOFF PASS for `signoff/kusxo.toml` and SIGNOFF OPEN for
 `signoff/kusxo_core.toml`, whose two open rows stand in `signoff/pending`. In `signoff/kusxo.toml`
@@ -98,9 +98,9 @@ the corners in brackets.
 | loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 50.5 deg (50.5 to 111.0) | fast_cold |
 | loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 88.2 deg (88.2 to 132.0) | fast_cold |
 | agree_a/b | model amplitude against the transistors' balance | at most 15% | 0.88% (A), 5.78% (B) | slow_cold, slow_hot |
-| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.026 ppm | fast_cold |
+| pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.022 ppm | slow_cold |
 | jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | 0.130 ps | slow_hot |
-| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.243 ppm | fast_cold |
+| pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.233 ppm | fast_cold |
 
 The osc rows check that the oscillator runs on the wanted mode. A transient's
 zero crossings are no precision measure of frequency (steady_b at tt moved by
@@ -108,12 +108,13 @@ zero crossings are no precision measure of frequency (steady_b at tt moved by
 accuracy. The steady benches start each corner at its own balance, and then
 step each bank to 15, to 0 and back while the macro runs, so the VCE, lv and
 swing rows cover every bit closing and opening. Pushing and pulling come from
-the model, which runs its level grid and balance again at both supply ends and
-both temperature ends and takes each condition's load capacitance from the
-port reactance at that condition's own large-signal balance. At tt, closed-loop
-pairs of the whole macro held either side of those balances (`make closed`,
-commit 53190b2) read 0.0093 ppm of pushing and 0.2347 ppm of spread over
-temperature, against the model's 0.0219 and 0.2317 ppm.
+the model, which runs a level row and its balance at the corner and at both
+supply ends and both temperature ends, and takes each condition's load
+capacitance from the port reactance at that condition's own large-signal
+balance. At tt, closed-loop pairs of the whole macro held either side of those
+balances (`make closed`, dev run of cfd6acb) read 0.0092 ppm of pushing and
+0.2343 ppm of spread over temperature, against the model's 0.0212 and
+0.2221 ppm.
 The datasheet (doc/datasheet.md) gives every figure with
 its view, the model's figures at each corner, and the plots.
 
@@ -186,32 +187,37 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 1897 s of wall time on 8 cores and 134.8 CPU minutes
-(132.7 user, 2.0 system), over the budget of 120 (signoff/pending). The model's
-frequency figures now come from the level grid run again at four conditions a
-corner. model_a took 1155 s of ngspice time against 554 s in the CI run of
-bc07cbd, and the planted OTA fault runs it again at every corner, which took
-1277 s more (summed from that run's logs, which the CI log does not print). The
+The same CI run took 981 s of wall time on 8 cores and 94.1 CPU minutes
+(92.6 user, 1.5 system), within the budget of 120. The CI run of d270450 took
+134.8: the model's frequency figures ran a level grid of two rows at four
+conditions a corner, and five conditions ran a second grid. Each condition now
+runs one row, centred near its balance (doc/failures.md, CI time), which took
+model_a from 1155 to 640 s of ngspice time and its rerun under the planted OTA
+fault from 1277 to 502 s. Benches that did not change also took less (steady_b
+1365 s against 1478 s, balance_b 603 s against 663 s), so part of the
+difference is the spread of CPU time from run to run on this machine. The
 ngspice analysis time of each bench, as the CI log prints it:
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| model_a | 4 | 1155 |
-| model_a, OTA fault | 4 | 1277 |
-| model_b | 4 | 349 |
-| balance_a | 14 | 507 |
-| balance_b | 14 | 663 |
-| buffer_a | 80 | 183 |
-| buffer_b | 80 | 259 |
-| margin_a, margin_b | 8 | 11 |
-| startup_a, startup_b | 8 | 92 |
+| model_a | 4 | 640 |
+| model_a, OTA fault | 4 | 502 |
+| model_b | 4 | 318 |
+| balance_a | 14 | 445 |
+| balance_b | 14 | 603 |
+| buffer_a | 80 | 171 |
+| buffer_b | 80 | 222 |
+| margin_a, margin_b | 8 | 12 |
+| startup_a, startup_b | 8 | 87 |
 | steady_a | 4 | 780 |
-| steady_b | 4 | 1478 |
-| tailloop, bandgap | 8 | 7 |
-| core_b (signoff/kusxo_core.toml) | 4 | 40 |
+| steady_b | 4 | 1365 |
+| tailloop, bandgap | 8 | 6 |
+| core_b (signoff/kusxo_core.toml) | 4 | 33 |
 
-Of model_a's time at fast_cold, 152 s went to small runs that stopped at
-125 C and ran again part by part (doc/failures.md, small runs at 125 C).
+The fault's line is summed from that run's logs, which the CI log does not
+print. The column reads the analysis time that ngspice prints last in each run,
+and a `reset` between a small run's analyses restarts it, so the model's small
+runs count for less than their CPU time (doc/failures.md, CI time).
 
 The balance benches simulate the macro with the buffer replaced by its load,
 which halved each run and moved their figures by less than 1% (doc/failures.md,
@@ -227,14 +233,14 @@ steady_b at slow_cold from 658 s to 165 s.
 ## Status
 
 Every row of the specification is measured, and every locked row is met in the
-CI run above, but that CI run took 134.8 CPU minutes, over its budget of 120.
+CI run above, which took 94.1 CPU minutes against its budget of 120.
 The core is drawn with a low-resistance ground path and judged on an RC
 extraction, the load codes may change while the macro oscillates, the buffer's
 band-gap loop has its own row, and pushing and pulling follow each condition's
 own balance. Both circuit faults are caught (the bias diode ten times too wide
 by margin_b, the OTA's input degeneration ten times too small by loop_pm_a),
 and so is the layout fault. `signoff/pending` lists the rule script's two rows
-of the drawn core, which signoff cannot run, and the CI's CPU time. The balance
+of the drawn core, which signoff cannot run. The balance
 and model benches converge at both supply ends at both temperature ends
 (doc/crossings.md). The startup and buffer benches reach their operating points
 by gmin stepping, with a 1 TOhm shunt on every node, and none falls back on

@@ -115,16 +115,24 @@ first solver setting that solves each part (doc/failures.md, small runs at
 retries, gave the same figures to every printed digit. On dfe1873, before the
 conditions' own balances and the retries, three of these runs had stopped.
 
+Since cfd6acb each condition runs one level row instead of a grid
+(doc/failures.md, CI time). Range A ran again on that commit at the same eight
+corners (`signoff sim benches/range.toml model_a --corner slow_hot_high,fast_hot_high,slow_cold_high,fast_cold_low,tt_cold,tt_hot,tt_low,tt_high -j 6 --samples 0`),
+and all eight converged, none with a second row. The range A columns below are
+from that run. Range B has no conditions, and at the four sign-off corners its
+figures did not change in any printed digit (dev run on code whose range B
+path is that of cfd6acb), so its columns stay those of 2c10362.
+
 | Corner | Phase margin (A) | Agreement (A) | Pushing (A) | Spread over temperature (A) | Phase margin (B) | Agreement (B) |
 |---|---|---|---|---|---|---|
-| slow_hot_high | 106.9 deg | 0.35% | 0.0244 ppm | 0.207 ppm | 130.9 deg | 5.82% |
-| fast_hot_high | 75.2 deg | 0.47% | 0.0387 ppm | 0.242 ppm | 117.6 deg | 2.29% |
-| slow_cold_high | 77.1 deg | 0.97% | 0.0227 ppm | 0.207 ppm | 107.5 deg | 4.31% |
-| fast_cold_low | 52.4 deg | 0.34% | 0.0258 ppm | 0.236 ppm | 90.0 deg | 0.89% |
-| tt_cold | 66.1 deg | 0.56% | 0.0249 ppm | 0.226 ppm | 98.3 deg | 2.37% |
-| tt_hot | 92.7 deg | 0.74% | 0.0185 ppm | 0.225 ppm | 129.1 deg | 4.15% |
-| tt_low | 75.1 deg | 0.77% | 0.0207 ppm | 0.228 ppm | 112.0 deg | 3.20% |
-| tt_high | 73.1 deg | 0.80% | 0.0212 ppm | 0.217 ppm | 107.5 deg | 2.99% |
+| slow_hot_high | 106.9 deg | 0.35% | 0.0183 ppm | 0.210 ppm | 130.9 deg | 5.82% |
+| fast_hot_high | 75.2 deg | 0.47% | 0.0201 ppm | 0.241 ppm | 117.6 deg | 2.29% |
+| slow_cold_high | 77.1 deg | 0.97% | 0.0225 ppm | 0.202 ppm | 107.5 deg | 4.31% |
+| fast_cold_low | 52.4 deg | 0.34% | 0.0290 ppm | 0.235 ppm | 90.0 deg | 0.89% |
+| tt_cold | 66.1 deg | 0.56% | 0.0243 ppm | 0.223 ppm | 98.3 deg | 2.37% |
+| tt_hot | 92.7 deg | 0.74% | 0.0183 ppm | 0.221 ppm | 129.1 deg | 4.15% |
+| tt_low | 75.1 deg | 0.77% | 0.0207 ppm | 0.219 ppm | 112.0 deg | 3.20% |
+| tt_high | 73.1 deg | 0.80% | 0.0216 ppm | 0.226 ppm | 107.5 deg | 2.99% |
 
 Range A's lowest phase margin, 52.4 deg at fast_cold_low, is where the core's
 gain is highest, as at the sign-off corner fast_cold.

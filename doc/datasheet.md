@@ -96,7 +96,7 @@ range A and CA 5 and CB 6 in range B.
 
 ## Results
 
-Every figure below comes from the CI run of commit d270450 on a clean clone
+Every figure below comes from the CI run of commit cfd6acb on a clean clone
 (`.ci/run`), whose spec/values.csv and raw files also made the plots. The
 whole-macro benches simulate the core from its extracted layout (capacitance
 only) and the bias, loop and buffer from their schematics, so their view is
@@ -131,9 +131,9 @@ brackets.
 | loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 88.2 deg (88.2 to 132.0) | fast_cold | model |
 | agree_a | model amplitude against the transistors | at most 15% | 0.88% (0.21 to 0.88) | slow_cold | model, mixed |
 | agree_b | model amplitude against the transistors | at most 15% | 5.78% (0.69 to 5.78) | slow_hot | model, mixed |
-| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.026 ppm (0.012 to 0.026) | fast_cold | model |
+| pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.022 ppm (0.017 to 0.022) | slow_cold | model |
 | jitter_a (stretch) | rms jitter, 12 kHz to 20 MHz, estimate | under 0.5 ps | 0.130 ps (0.091 to 0.130) | slow_hot | model |
-| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.243 ppm (0.202 to 0.243) | fast_cold | model |
+| pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.233 ppm (0.199 to 0.233) | fast_cold | model |
 
 The osc rows only check the mode. A transient's zero crossings are no
 frequency measure (steady_b moved by 314 ppm between 200 and 800 points a
@@ -167,33 +167,37 @@ by 1.15 and by 0.85, and interpolates the transistors' own balance.
 The frequency comes from the port's capacitance C and the resonator's C1 as
 f = fs sqrt(1 + C1/C) ("Recent Development of Quartz Oscillators", section 2,
 equation 8). At the balance the large-signal reactance gives C. For pushing and
-pulling over temperature the model runs its level grid again at 2.25 and
-2.75 V (at the corner's temperature) and at -40 and 125 C (at the corner's
-supply), centred on the corner's balance, and takes each condition's C from the
-reactance at that condition's own balance. Pushing is the pulling at 2.75 V
-less that at 2.25 V, and the spread over temperature is the largest less the
-smallest of the pulling at -40 C, the corner and 125 C. `make closed` checks
-these against the whole macro, buffer included, held 1.5% either side of each
-condition's balance for 6 us, with the reactance interpolated where the port
-resistance is -R1, at the level runs' 50 points a cycle (tt, commit 53190b2):
+pulling over temperature the model runs one level row, two motional currents
+at one throttle current, at the corner and at 2.25 and 2.75 V (at the
+corner's temperature) and -40 and 125 C (at the corner's supply). Each row sits
+at the corner's balance moved to its condition by fitted slopes, within half a
+throttle step of that condition's balance, and takes its throttle slopes from
+the corner's grid. Each condition's C comes from the reactance at its own
+balance. Pushing is the pulling at 2.75 V less that at 2.25 V, and the spread
+over temperature is the largest less the smallest of the pulling at -40 C, the
+corner and 125 C, all from rows. `make closed` checks these against the whole
+macro, buffer included, held 1.5% either side of each condition's balance for
+6 us, with the reactance interpolated where the port resistance is -R1, at the
+level runs' 50 points a cycle (tt, dev run of cfd6acb):
 
 | Condition at tt | Motional current, model (mA) | closed loop (mA) | Pulling, model (ppm) | closed loop (ppm) |
 |---|---|---|---|---|
-| 2.5 V, 27 C | 2.123 | 2.124 | 62.508 | 62.443 |
-| 2.25 V | 2.097 | 2.097 | 62.490 | 62.439 |
-| 2.75 V | 2.149 | 2.150 | 62.512 | 62.448 |
-| -40 C | 2.012 | 2.013 | 62.611 | 62.560 |
-| 125 C | 2.285 | 2.287 | 62.380 | 62.326 |
-| pushing | | | 0.0219 | 0.0093 |
-| spread over temperature | | | 0.2317 | 0.2347 |
+| 2.5 V, 27 C | 2.124 | 2.124 | 62.499 | 62.443 |
+| 2.25 V | 2.097 | 2.097 | 62.487 | 62.439 |
+| 2.75 V | 2.149 | 2.150 | 62.508 | 62.448 |
+| -40 C | 2.013 | 2.013 | 62.610 | 62.560 |
+| 125 C | 2.285 | 2.287 | 62.388 | 62.325 |
+| pushing | | | 0.0212 | 0.0092 |
+| spread over temperature | | | 0.2221 | 0.2343 |
 
 The closed loop reads about 0.06 ppm less pulling at every condition, most of
 it the preamplifier's bases, which the level runs leave out (doc/failures.md,
 buffer left out of the frequency figures); the difference cancels in the
 pushing and the spread. The rows closed_pushing_a and closed_pulling_temp_a
-allow 0.02 ppm between the two, and read 0.0126 and 0.0031 ppm.
+allow 0.02 ppm between the two, and read 0.0120 and 0.0122 ppm. With a grid of
+two rows at each condition (commit 53190b2) they read 0.0126 and 0.0031 ppm.
 
-The table below comes from the CI run of d270450. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+The table below comes from the CI run of cfd6acb. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
 the small-signal margin, so it is a lower bound.
 
 | Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
@@ -208,8 +212,8 @@ the small-signal margin, so it is a lower bound.
 | envelope pole (Hz) | 685 | 683 | 666 | 714 | 8278 | 7957 | 8402 | 8370 |
 | settling to 2% (us) | 79 | 106 | 83 | 64 | 20 | 28 | 20 | 17 |
 | pulling above fs (ppm) | 62.5 | 58.7 | 58.9 | 67.0 | 156.5 | 149.0 | 150.0 | 164.9 |
-| pushing, 2.25 to 2.75 V (ppm) | 0.0219 | 0.0117 | 0.0219 | 0.0262 | - | - | - | - |
-| spread over temperature (ppm) | 0.232 | 0.202 | 0.203 | 0.243 | - | - | - | - |
+| pushing, 2.25 to 2.75 V (ppm) | 0.0212 | 0.0166 | 0.0222 | 0.0220 | - | - | - | - |
+| spread over temperature (ppm) | 0.222 | 0.199 | 0.202 | 0.233 | - | - | - | - |
 | small-signal margin | 5.65 | 5.76 | 5.92 | 4.43 | 2.78 | 2.52 | 2.84 | 2.55 |
 | start-up from thermal noise (us) | 703 | 689 | 673 | 948 | 130 | 151 | 127 | 149 |
 
@@ -234,7 +238,7 @@ rppd and rsil resistor makes noise.
 
 ## Plots
 
-Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit d270450. The
+Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit cfd6acb. The
 layout plot comes from layout/kusxo_core.py.
 
 ![Port resistance against frequency](port_resistance.png)
@@ -251,10 +255,6 @@ layout plot comes from layout/kusxo_core.py.
 
 ## Open items
 
-- The CI run of d270450 took 134.8 CPU minutes against the budget of 120. The
-  model's frequency figures now run the level grid at four more conditions a
-  corner, which took model_a from 554 to 1155 s of ngspice time, and the
-  planted OTA fault runs model_a again at every corner (1277 s).
 - At fast_cold, mismatch draws of balance_b can stop in the core's Q1 after the
   step to the upper level (doc/failures.md); CI runs the draws at tt only.
 - The rule script's two rows of the drawn core (LU.b tie distance and metal
