@@ -728,6 +728,12 @@ def grid_balance(bench, spec, center, pins, report, label, prefix, startup=False
 # Largest distance in grid steps between a corner's balance and its grid's centre
 CORNER_TOLERANCE = 0.5
 
+# Largest distance in steps between a condition's balance and its row. The row
+# borrows the corner's throttle slopes, whose error grows with that distance;
+# the conditions of the CI run of cfd6acb and of the range runs lay within 0.44
+# throttle and 0.23 amplitude steps of their rows.
+CONDITION_TOLERANCE = 0.5
+
 # Operating range ends, by the names that the figures carry
 SUPPLIES = {"low": 2.25, "high": 2.75}
 TEMPERATURES = {"cold": -40, "hot": 125}
@@ -748,8 +754,8 @@ def frequency_conditions(bench, spec, corner, report):
     Each condition, the corner's own among them, runs one level row, so that
     its reactance comes from its own large-signal balance. The row's two levels
     sit at the corner's balance moved to the condition (condition_center), and
-    the throttle slopes come from the corner's grid, because the balance lies
-    within half a step of the row's throttle. All the pullings that the pushing
+    the throttle slopes come from the corner's grid, and a balance more than
+    half a step from its row runs another row around it. All the pullings that the pushing
     and the spread compare come from such rows: a row read about 0.02 ohm off
     the two-row grids at every condition (0.005 to 0.010 ppm), which cancels
     between rows but not between a row and a grid (dev runs, doc/failures.md,
@@ -777,8 +783,8 @@ def frequency_conditions(bench, spec, corner, report):
         transfer = small_run(other, spec, center[1], corner.value("hold"), pins, "pins", ac=False)
         moved = [pin + now - before for pin, now, before in zip(pins, other.operating, reference)]
         balances[name] = found[(supply, temperature)] = find_balance(
-            other, spec, center, moved, report, f"{supply:g} V, {temperature:g} C: ", ac=False,
-            slopes=corner.fits, transfer=transfer)
+            other, spec, center, moved, report, f"{supply:g} V, {temperature:g} C: ",
+            tolerance=CONDITION_TOLERANCE, ac=False, slopes=corner.fits, transfer=transfer)
     return balances
 
 

@@ -126,8 +126,9 @@ def test_condition_rewrites_supply_and_temperature(tmp_path):
 
 def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     runs = []
-    def find(bench, spec, center, pins, report, label="", startup=False, ac=True, slopes=None, transfer=None):
-        runs.append((bench.supply, bench.temperature, center, startup, pins, ac, slopes, transfer))
+    def find(bench, spec, center, pins, report, label="", startup=False, tolerance=1.5, ac=True, slopes=None,
+             transfer=None):
+        runs.append((bench.supply, bench.temperature, center, startup, pins, ac, slopes, transfer, tolerance))
         return balance_with_reactance(-160.0)
     # operating points 0.2 V higher at -40 C than at the corner (125 C); each
     # condition's first run starts from the corner's, at the row's throttle
@@ -158,8 +159,9 @@ def test_conditions_at_the_corner_take_its_balance(monkeypatch, tmp_path):
     assert centers[(2.25, -40)] == pytest.approx(model.condition_center(spec, corner, 2.25, -40))
     # the start-up margin and the AC runs are the corner's own, so no condition asks for them
     assert not any(run[3] or run[5] for run in runs)
-    # each condition is one row, with the throttle slopes of the corner's grid
-    assert all(run[6] is corner.fits for run in runs)
+    # each condition is one row, with the throttle slopes of the corner's grid,
+    # and another row where its balance lies more than half a step off
+    assert all(run[6] is corner.fits and run[8] == 0.5 for run in runs)
     # each row's first transfer is its own pins run's
     assert all(run[7] == ("transfer", run[1], run[0]) for run in runs)
     # the pins move with their operating point

@@ -170,9 +170,9 @@ equation 8). At the balance the large-signal reactance gives C. For pushing and
 pulling over temperature the model runs one level row, two motional currents
 at one throttle current, at the corner and at 2.25 and 2.75 V (at the
 corner's temperature) and -40 and 125 C (at the corner's supply). Each row sits
-at the corner's balance moved to its condition by fitted slopes, within half a
-throttle step of that condition's balance, and takes its throttle slopes from
-the corner's grid. Each condition's C comes from the reactance at its own
+at the corner's balance moved to its condition by fitted slopes and takes its
+throttle slopes from the corner's grid, and a condition whose balance lies more
+than half a step from its row runs another row around it. Each condition's C comes from the reactance at its own
 balance. Pushing is the pulling at 2.75 V less that at 2.25 V, and the spread
 over temperature is the largest less the smallest of the pulling at -40 C, the
 corner and 125 C, all from rows. `make closed` checks these against the whole

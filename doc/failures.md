@@ -467,13 +467,17 @@ committed on its own).
 The second cut runs one row of two levels at each condition, at the moved
 throttle, and takes the throttle slopes from the corner's grid (row_fits in
 kusxo/model.py). The pins run, at the row's throttle, gives the first transfer
-in place of the first small run. Against the two-row grids of the same run,
-the row's reactance lay about 0.02 ohm from the grid's at every condition,
-which read 0.005 to 0.010 ppm less pulling. That offset cancels between rows but not between a row
-and the corner's grid, and at fast_cold it moved the pushing from 0.029 to
-0.039 ppm. So the corner now runs a row of its own as well, and the pushing and
-the spread compare rows alone. model_a then took 714 s, half the time of
-500c8c2 (dev run of cfd6acb). Its figures against the two-row grids: pushing_a 0.0212, 0.0166,
+in place of the first small run. A condition whose balance lies more than half
+a step from its row runs another row around it. That limit came after the CI
+run of cfd6acb and the range runs, whose conditions all lay within 0.44
+throttle and 0.23 amplitude steps of their rows. Against the two-row grids of
+the first cut (dev runs of both), the row's reactance lay about 0.02 ohm from
+the grid's at every condition, which read 0.005 to 0.010 ppm less pulling.
+That offset cancels between rows but not between a row and the corner's grid,
+and at fast_cold it moved the pushing from 0.029 to 0.039 ppm. So the corner
+now runs a row of its own as well, and the pushing and the spread compare rows
+alone. model_a then took 714 s, half the time of 500c8c2 (dev run of cfd6acb).
+Its figures against the two-row grids: pushing_a 0.0212, 0.0166,
 0.0222 and 0.0220 ppm at tt, slow_hot, slow_cold and fast_cold (was 0.0212,
 0.0162, 0.0220 and 0.0292), and pulling_temp_a 0.222, 0.199, 0.202 and
 0.233 ppm (was 0.226, 0.202, 0.203 and 0.243). loop_pm_a, agree_a and
