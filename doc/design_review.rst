@@ -399,7 +399,7 @@ corners named; the others from the CI run that the README names.
        Each of its conditions now runs one level row near its own balance
        instead of a grid centred on the corner's, without AC runs, which
        halved model_a and its rerun under the OTA fault. The clean-clone CI
-       run of cfd6acb took 94.1 CPU minutes. pushing_a and pulling_temp_a
+       runs of cfd6acb and 3912bf3 took 94.1 and 79.2 CPU minutes. pushing_a and pulling_temp_a
        moved by up to 0.010 ppm with that cut, more than 1% of their value,
        and ``make closed`` still reads them within 0.013 ppm of the
        closed-loop pairs. Each cut is in doc/failures.md (CI time).

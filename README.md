@@ -61,7 +61,7 @@ one in 100 ns with 12 mV, and one in 30 ns took the preamplifier's pair to
 
 ## Results
 
-Every figure below comes from the CI run of commit cfd6acb on a clean clone
+Every figure below comes from the CI run of commit 3912bf3 on a clean clone
 (`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
 SIGNOFF PASS for `signoff/kusxo.toml` and SIGNOFF OPEN for
 `signoff/kusxo_core.toml`, whose two open rows stand in `signoff/pending`. In `signoff/kusxo.toml`
@@ -187,32 +187,32 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 981 s of wall time on 8 cores and 94.1 CPU minutes
-(92.6 user, 1.5 system), within the budget of 120. The CI run of d270450 took
+The same CI run took 873 s of wall time on 8 cores and 79.2 CPU minutes
+(78.0 user, 1.2 system), within the budget of 120. The CI run of d270450 took
 134.8: the model's frequency figures ran a level grid of two rows at four
 conditions a corner, and five conditions ran a second grid. Each condition now
 runs one row, centred near its balance (doc/failures.md, CI time), which took
-model_a from 1155 to 640 s of ngspice time and its rerun under the planted OTA
-fault from 1277 to 502 s. Benches that did not change also took less (steady_b
-1365 s against 1478 s, balance_b 603 s against 663 s), so part of the
-difference is the spread of CPU time from run to run on this machine. The
-ngspice analysis time of each bench, as the CI log prints it:
+model_a from 1155 to 651 s of ngspice time and its rerun under the planted OTA
+fault from 1277 to 530 s. The CI run of cfd6acb, whose figures are the same in
+every printed digit, took 94.1 CPU minutes, with steady_b at 1365 s against
+994 s here, so CPU time spreads by 15 to 30% from run to run on this machine.
+The ngspice analysis time of each bench, as the CI log prints it:
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| model_a | 4 | 640 |
-| model_a, OTA fault | 4 | 502 |
-| model_b | 4 | 318 |
-| balance_a | 14 | 445 |
-| balance_b | 14 | 603 |
-| buffer_a | 80 | 171 |
-| buffer_b | 80 | 222 |
-| margin_a, margin_b | 8 | 12 |
-| startup_a, startup_b | 8 | 87 |
-| steady_a | 4 | 780 |
-| steady_b | 4 | 1365 |
+| model_a | 4 | 651 |
+| model_a, OTA fault | 4 | 530 |
+| model_b | 4 | 309 |
+| balance_a | 14 | 406 |
+| balance_b | 14 | 523 |
+| buffer_a | 80 | 124 |
+| buffer_b | 80 | 168 |
+| margin_a, margin_b | 8 | 7 |
+| startup_a, startup_b | 8 | 74 |
+| steady_a | 4 | 524 |
+| steady_b | 4 | 994 |
 | tailloop, bandgap | 8 | 6 |
-| core_b (signoff/kusxo_core.toml) | 4 | 33 |
+| core_b (signoff/kusxo_core.toml) | 4 | 32 |
 
 The fault's line is summed from that run's logs, which the CI log does not
 print. The column reads the analysis time that ngspice prints last in each run,
@@ -233,7 +233,7 @@ steady_b at slow_cold from 658 s to 165 s.
 ## Status
 
 Every row of the specification is measured, and every locked row is met in the
-CI run above, which took 94.1 CPU minutes against its budget of 120.
+CI run above, which took 79.2 CPU minutes against its budget of 120.
 The core is drawn with a low-resistance ground path and judged on an RC
 extraction, the load codes may change while the macro oscillates, the buffer's
 band-gap loop has its own row, and pushing and pulling follow each condition's

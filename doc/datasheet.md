@@ -96,7 +96,7 @@ range A and CA 5 and CB 6 in range B.
 
 ## Results
 
-Every figure below comes from the CI run of commit cfd6acb on a clean clone
+Every figure below comes from the CI run of commit 3912bf3 on a clean clone
 (`.ci/run`), whose spec/values.csv and raw files also made the plots. The
 whole-macro benches simulate the core from its extracted layout (capacitance
 only) and the bias, loop and buffer from their schematics, so their view is
@@ -197,7 +197,7 @@ pushing and the spread. The rows closed_pushing_a and closed_pulling_temp_a
 allow 0.02 ppm between the two, and read 0.0120 and 0.0122 ppm. With a grid of
 two rows at each condition (commit 53190b2) they read 0.0126 and 0.0031 ppm.
 
-The table below comes from the CI run of cfd6acb. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+The table below comes from the CI run of 3912bf3. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
 the small-signal margin, so it is a lower bound.
 
 | Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
@@ -238,7 +238,7 @@ rppd and rsil resistor makes noise.
 
 ## Plots
 
-Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit cfd6acb. The
+Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit 3912bf3. The
 layout plot comes from layout/kusxo_core.py.
 
 ![Port resistance against frequency](port_resistance.png)

@@ -491,7 +491,11 @@ gave 0.0120 ppm for the pushing and 0.0122 ppm for the spread against the
 closed-loop pairs, against 0.02 (dev run of cfd6acb). The eight operating-range
 corners all converged (doc/crossings.md). The clean-clone CI run of cfd6acb
 took 94.1 CPU minutes, with model_a at 640 s of ngspice time and its rerun
-under the OTA fault at 502 s (1155 and 1277 s in the CI run of d270450).
+under the OTA fault at 502 s (1155 and 1277 s in the CI run of d270450). The
+CI run of 3912bf3, which adds the half-step limit and gave the same figures,
+took 79.2 CPU minutes; its benches that did not change took 15 to 30% less
+than in the run of cfd6acb (steady_b 994 s against 1365 s), which is the
+spread of CPU time from run to run on this machine.
 
 Two other cuts were tried on the way and dropped. 150 points a cycle in
 steady_a and steady_b, against 200, took 7% and 10% less ngspice time than
