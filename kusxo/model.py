@@ -751,21 +751,20 @@ def condition_center(spec, corner, supply, temperature):
 def frequency_conditions(bench, spec, corner, report):
     """Balances at both supply ends (corner temperature) and both temperature ends (corner supply).
 
-    Each condition, the corner's own among them, runs one level row, so that
-    its reactance comes from its own large-signal balance. The row's two levels
-    sit at the corner's balance moved to the condition (condition_center), and
-    the throttle slopes come from the corner's grid, and a balance more than
-    half a step from its row runs another row around it. All the pullings that the pushing
-    and the spread compare come from such rows: a row read about 0.02 ohm off
-    the two-row grids at every condition (0.005 to 0.010 ppm), which cancels
-    between rows but not between a row and a grid (dev runs, doc/failures.md,
-    CI time). A condition that is the corner itself takes the corner's row.
-    The runs leave out the AC runs, which only the corner's grid uses, and the
-    pins run, at the row's throttle and the corner's hold level, stands in for
-    the first small run. The pins start at the corner's means moved by the
-    change of their operating point, because a level run that starts 0.15 V off
-    (125 C to -40 C) still rang after 1.5 us and put the balance ten throttle
-    steps away.
+    Each condition, the corner's own among them, runs one level row, so that its
+    reactance comes from its own large-signal balance. The row's two levels sit at
+    the corner's balance moved to the condition (condition_center), and the throttle
+    slopes come from the corner's grid, and a balance more than half a step from its
+    row runs another row around it. All the pullings that the pushing and the spread
+    compare come from such rows: a row read about 0.02 ohm off the two-row grids at
+    every condition (0.005 to 0.010 ppm), which cancels between rows but not between
+    a row and a grid (dev runs, doc/failures.md, CI time). A condition that is the
+    corner itself takes the corner's row. The runs leave out the AC runs, which only
+    the corner's grid uses, and the pins run, at the row's throttle and the corner's
+    hold level, stands in for the first small run. The pins start at the corner's
+    means moved by the change of their operating point, because a level run that
+    starts 0.15 V off (125 C to -40 C) still rang after 1.5 us and put the balance
+    ten throttle steps away.
     """
     pins = (corner.value("xo"), corner.value("xi"))
     reference = corner.bench.operating

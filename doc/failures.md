@@ -438,31 +438,30 @@ centring each condition's grid nearer its balance and by shorter holds where
 the reactance moves by less than the 0.02 ppm that the closed-loop comparison
 allows.
 
-**Conditions cut to one level row each.** CPU times below are user plus
-system time of `signoff sim signoff/kusxo.toml model_a` at the four corners,
-four jobs at once, measured with `/usr/bin/time` (dev runs). signoff's
-"ngspice s" column reads the analysis time that ngspice prints last, which the
-`reset` between a small run's analyses restarts, so it leaves out most of the
-small runs' time: one whole small run took 5.0 s of CPU and printed 0.56 s.
-The model of 500c8c2 took 1414 s, and every second of it counts twice in CI,
-because the planted OTA fault runs model_a again at every corner. Three causes
-were found. The conditions'
-grids sat on the corner's balance, and five of twelve balances lay more than
-1.5 steps off and ran a second grid. That second grid moved the condition's
-pulling by up to 0.1 ppm (fast_cold, 125 C), so the earlier claim that the
-conditions do not lean on the grid's slopes was wrong. Each condition also ran
-the AC runs, which only the corner's grid uses, and a first small run whose
-only use is to place the second.
+**Conditions cut to one level row each.** CPU times below are user plus system
+time of `signoff sim signoff/kusxo.toml model_a` at the four corners, four jobs
+at once, measured with `/usr/bin/time` (dev runs). signoff's "ngspice s" column
+reads the analysis time that ngspice prints last, which the `reset` between a
+small run's analyses restarts, so it leaves out most of the small runs' time:
+one whole small run took 5.0 s of CPU and printed 0.56 s. The model of 500c8c2
+took 1414 s, and every second of it counts twice in CI, because the planted OTA
+fault runs model_a again at every corner. Three causes were found. The
+conditions' grids sat on the corner's balance, and five of twelve balances lay
+more than 1.5 steps off and ran a second grid. That second grid moved the
+condition's pulling by up to 0.1 ppm (fast_cold, 125 C), so the earlier claim
+that the conditions do not lean on the grid's slopes was wrong. Each condition
+also ran the AC runs, which only the corner's grid uses, and a first small run
+whose only use is to place the second.
 
-The first cut centres each condition's grid on the corner's balance moved to the
-condition: the motional current by exp(0.05 per V and 0.000757 per K), and
+The first cut centres each condition's grid on the corner's balance moved to
+the condition: the motional current by exp(0.05 per V and 0.000757 per K), and
 the throttle by 3.2 uA per V and -14.5 nA per K. These moves are fitted to the
 condition balances of the CI run of d270450, and they give all twelve within
-0.6% and 0.5 uA. The conditions also run their operating points without the
-AC runs (part 6 of benches/model_small.sp). No second grid ran, every
-condition's pulling came within 0.003 ppm of the second grid's figure where one
-had run, and model_a took 969 s (dev run of this cut alone, which was not
-committed on its own).
+0.6% and 0.5 uA. The conditions also run their operating points without the AC
+runs (part 6 of benches/model_small.sp). No second grid ran, every condition's
+pulling came within 0.003 ppm of the second grid's figure where one had run,
+and model_a took 969 s (dev run of this cut alone, which was not committed on
+its own).
 
 The second cut runs one row of two levels at each condition, at the moved
 throttle, and takes the throttle slopes from the corner's grid (row_fits in
@@ -472,37 +471,37 @@ a step from its row runs another row around it. That limit came after the CI
 run of cfd6acb and the range runs, whose conditions all lay within 0.44
 throttle and 0.23 amplitude steps of their rows. Against the two-row grids of
 the first cut (dev runs of both), the row's reactance lay about 0.02 ohm from
-the grid's at every condition, which read 0.005 to 0.010 ppm less pulling.
-That offset cancels between rows but not between a row and the corner's grid,
-and at fast_cold it moved the pushing from 0.029 to 0.039 ppm. So the corner
-now runs a row of its own as well, and the pushing and the spread compare rows
-alone. model_a then took 714 s, half the time of 500c8c2 (dev run of cfd6acb).
-Its figures against the two-row grids: pushing_a 0.0212, 0.0166,
-0.0222 and 0.0220 ppm at tt, slow_hot, slow_cold and fast_cold (was 0.0212,
-0.0162, 0.0220 and 0.0292), and pulling_temp_a 0.222, 0.199, 0.202 and
-0.233 ppm (was 0.226, 0.202, 0.203 and 0.243). loop_pm_a, agree_a and
-jitter_a come from the corner's grid and did not move. pushing_a and
-pulling_temp_a moved by more than the 1% that the review asked of a cut (Review
-of the model landing, R20), by up to 25% of fast_cold's pushing. In ppm the
-moves are at most 0.010, half the 0.02 ppm that the closed-loop comparison
-allows and 0.5% of the specification's 2 ppm for pushing, and the grids before
-this cut moved the same figures by up to 0.1 ppm with the grid's place. `make closed` at tt
-gave 0.0120 ppm for the pushing and 0.0122 ppm for the spread against the
-closed-loop pairs, against 0.02 (dev run of cfd6acb). The eight operating-range
-corners all converged (doc/crossings.md). The clean-clone CI run of cfd6acb
-took 94.1 CPU minutes, with model_a at 640 s of ngspice time and its rerun
-under the OTA fault at 502 s (1155 and 1277 s in the CI run of d270450). The
-CI run of 3912bf3, which adds the half-step limit and gave the same figures,
-took 79.2 CPU minutes; its benches that did not change took 15 to 30% less
-than in the run of cfd6acb (steady_b 994 s against 1365 s), which is the
-spread of CPU time from run to run on this machine.
+the grid's at every condition, which read 0.005 to 0.010 ppm less pulling. That
+offset cancels between rows but not between a row and the corner's grid, and at
+fast_cold it moved the pushing from 0.029 to 0.039 ppm. So the corner now runs
+a row of its own as well, and the pushing and the spread compare rows alone.
+model_a then took 714 s, half the time of 500c8c2 (dev run of cfd6acb). Its
+figures against the two-row grids: pushing_a 0.0212, 0.0166, 0.0222 and 0.0220
+ppm at tt, slow_hot, slow_cold and fast_cold (was 0.0212, 0.0162, 0.0220 and
+0.0292), and pulling_temp_a 0.222, 0.199, 0.202 and 0.233 ppm (was 0.226,
+0.202, 0.203 and 0.243). loop_pm_a, agree_a and jitter_a come from the corner's
+grid and did not move. pushing_a and pulling_temp_a moved by more than the 1%
+that the review asked of a cut (Review of the model landing, R20), by up to 25%
+of fast_cold's pushing. In ppm the moves are at most 0.010, half the 0.02 ppm
+that the closed-loop comparison allows and 0.5% of the specification's 2 ppm
+for pushing, and the grids before this cut moved the same figures by up to 0.1
+ppm with the grid's place. `make closed` at tt gave 0.0120 ppm for the pushing
+and 0.0122 ppm for the spread against the closed-loop pairs, against 0.02 (dev
+run of cfd6acb). The eight operating-range corners all converged
+(doc/crossings.md). The clean-clone CI run of cfd6acb took 94.1 CPU minutes,
+with model_a at 640 s of ngspice time and its rerun under the OTA fault at 502
+s (1155 and 1277 s in the CI run of d270450). The CI run of 3912bf3, which adds
+the half-step limit and gave the same figures, took 79.2 CPU minutes; its
+benches that did not change took 15 to 30% less than in the run of cfd6acb
+(steady_b 994 s against 1365 s), which is the spread of CPU time from run to
+run on this machine.
 
 Two other cuts were tried on the way and dropped. 150 points a cycle in
-steady_a and steady_b, against 200, took 7% and 10% less ngspice time than
-in the CI run of d270450 (dev runs at the four corners, with other runs on the
+steady_a and steady_b, against 200, took 7% and 10% less ngspice time than in
+the CI run of d270450 (dev runs at the four corners, with other runs on the
 machine, so the figure is rough), because the buffer's edges and not the step
 limit set most time steps. It moved the transient frequency error at tt by
-about 210 ppm in range A and 240 ppm in range B. Runs of the conditions' levels also showed the port still ringing
-at the end of each 1.5 us level, by up to 0.2 ohm of resistance and 0.1 ohm of
-reactance each 0.15 us (range A, tt and fast_cold), so shorter levels were not
-tried.
+about 210 ppm in range A and 240 ppm in range B. Runs of the conditions' levels
+also showed the port still ringing at the end of each 1.5 us level, by up to
+0.2 ohm of resistance and 0.1 ohm of reactance each 0.15 us (range A, tt and
+fast_cold), so shorter levels were not tried.
