@@ -404,3 +404,26 @@ corners named; the others from the CI run that the README names.
        and ``make closed`` still reads them within 0.013 ppm of the
        closed-loop pairs. Each cut is in doc/failures.md (CI time).
      - the CI log
+
+Later findings
+--------------
+
+Cases found after the landing of a927fc0, run on transistors at the corners
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R21
+     - Power-up with EN already high took the preamplifier pair's VCE to
+       1.556 V at slow_cold (review run).
+     - medium
+     - None in the circuit. EN stays low until VDD reaches 2.25 V (pin
+       tables, operating conditions).
+     - vce_startup_a/b (ramp with EN low)

@@ -38,7 +38,7 @@ it once the swing at XO reaches its target, which keeps every npn13G2 under its
 | XI | analog | mean 0.65 V (A) and 0.70 V (B) at tt while oscillating | resonator, core base, CA bank |
 | XO | analog | mean 0.66 V (A) and 0.76 V (B) at tt while oscillating | resonator, core collector, CB bank, trap coil in range A |
 | IREF | input | 20 uA into the pin | reference current |
-| EN | input | 1.2 V logic | high enables the macro |
+| EN | input | 1.2 V logic | low while VDD rises; high enables the macro once VDD is within 2.25 to 2.75 V |
 | RANGE | input | 1.2 V logic | low selects range A, high range B |
 | CA<3:0>, CB<3:0> | input | 1.2 V logic | binary load codes, 0.49 pF LSB |
 | OUTP, OUTN | output | high about VDD - 0.85 V, 0.69 to 0.78 V swing | differential clock |
@@ -84,9 +84,9 @@ the corners in brackets.
 | swing_b | range B output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.721 to 0.755 V | slow_cold, fast_cold |
 | duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.0 to 50.7% | slow_hot |
 | duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.1 to 51.7% | fast_cold |
-| vce_startup_a/b | npn VCE, power-up and enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold |
+| vce_startup_a/b | npn VCE, power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold |
 | vce_steady_a/b | npn VCE, oscillating, through the code steps and at disable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold |
-| lv_startup_a/b | sg13_lv terminal pairs, power-up and enable | at most 1.32 V | 1.221 V | fast_cold |
+| lv_startup_a/b | sg13_lv terminal pairs, power-up with EN low, then enable | at most 1.32 V | 1.221 V | fast_cold |
 | lv_steady_a/b | sg13_lv terminal pairs, oscillating, through the code steps and at disable | at most 1.32 V | 1.224 V | fast_cold |
 | vce_loop_a/b | npn VCE of the core and loop at the closed-loop balance, 10 samples at tt | at most 1.5 V | 0.844 V (A), 0.985 V (B) | tt |
 | vce_balance_a/b | npn VCE of the core and loop at the closed-loop balance, nominal | at most 1.5 V | 0.903 V (A), 1.082 V (B) | slow_cold, slow_hot |

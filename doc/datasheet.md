@@ -16,7 +16,7 @@ codes may change while the macro oscillates.
 | XI | analog | mean 0.65 V (A), 0.70 V (B) oscillating, tt | resonator, core base, CA bank |
 | XO | analog | mean 0.66 V (A), 0.76 V (B) oscillating, tt | resonator, core collector, CB bank, trap coil in range A |
 | IREF | input | 20 uA into the pin | reference current |
-| EN | input | 1.2 V logic | high enables the macro |
+| EN | input | 1.2 V logic | low while VDD rises; high enables the macro once VDD is within 2.25 to 2.75 V |
 | RANGE | input | 1.2 V logic | low selects range A, high range B |
 | CA<3:0>, CB<3:0> | input | 1.2 V logic | binary load codes, 0.49 pF LSB |
 | OUTP, OUTN | output | high about VDD - 0.85 V | differential clock, 0.3 pF each |
@@ -28,12 +28,15 @@ codes may change while the macro oscillates.
 | VDD | 2.25 to 2.75 V, slewing by at most 1.5 V/us |
 | Temperature | -40 to 125 C |
 | IREF | 20 uA, 18 to 22 uA at the sign-off corners (see below) |
-| Control pins | 1.2 V logic, 1.08 to 1.32 V, RANGE static while EN is high |
+| Control pins | 1.2 V logic, 1.08 to 1.32 V, RANGE static while EN is high, EN low until VDD has reached 2.25 V |
 | Output load | 0.3 pF on each of OUTP and OUTN |
 | Range A resonator | crystal, R1 18.3 ohm, L1 2.1 mH, C1 1.2 fF, C0 3.5 pF, with its 33.4 MHz fundamental (9 C1, R1/9) |
 | Range A board | trap coil 0.47 uH (Q 40) through 1 nF on XO |
 | Range B resonator | SAW, R1 10.9 ohm, L1 90.6 uH, C1 3.0 fF, C0 4.0 pF |
 | Both ranges | 0.5 pF between the pins and 2 pF from each pin to ground |
+
+Power-up with EN already high fails the 1.5 V limit on the buffer's
+preamplifier pair at the cold corners.
 
 The sign-off corners are tt (2.5 V, 27 C), slow_hot (ss, 2.25 V, 125 C),
 slow_cold (ss, 2.25 V, -40 C) and fast_cold (ff, 2.75 V, -40 C), with the
@@ -116,12 +119,13 @@ brackets.
 | swing_b | output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.721 to 0.755 V | slow_cold, fast_cold | mixed |
 | duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.0 to 50.7% | slow_hot | schematic buffer |
 | duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.1 to 51.7% | fast_cold | schematic buffer |
-| vce_startup_a/b | npn VCE at power-up and enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold | mixed |
+| vce_startup_a/b | npn VCE at power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold | mixed |
 | vce_steady_a/b | npn VCE oscillating, through the code steps and at disable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold | mixed |
 | vce_balance_a/b | npn VCE of the core and loop at the closed-loop balance | at most 1.5 V | 0.903 V (A), 1.082 V (B) | slow_cold, slow_hot | mixed |
 | vce_loop_a/b | the same, 10 mismatch samples at tt | at most 1.5 V | 0.844 V (A), 0.985 V (B) | tt | mixed |
 | vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 mismatch samples a corner | at most 1.5 V | 1.416 V (A), 1.419 V (B) | fast_cold | schematic buffer |
-| lv_startup_a/b, lv_steady_a/b | sg13_lv terminal pairs | at most 1.32 V | 1.224 V | fast_cold | mixed |
+| lv_startup_a/b | sg13_lv terminal pairs at power-up with EN low, then enable | at most 1.32 V | 1.221 V | fast_cold | mixed |
+| lv_steady_a/b | sg13_lv terminal pairs oscillating, through the code steps and at disable | at most 1.32 V | 1.224 V | fast_cold | mixed |
 | idd_b | range B supply current, loop settled | at most 20 mA | 6.48 mA | tt | mixed |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold | mixed |
 | osc_a, osc_b | runs on the wanted mode | within 1000 ppm | -260 to -198 ppm (A), -174 to -159 ppm (B) | slow_cold, fast_cold | mixed |
