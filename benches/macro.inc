@@ -8,12 +8,13 @@ Rsup VS VDD 0.5
 
 * 1.2 V logic drivers behind 1 kOhm with 1 ns edges
 * Static pins reach their level at tctl (ctl0 = 1 holds them there from the start);
-* EN rises at ten (en0 = 1 holds it high from the start) and falls at toff, and en_dc
-* sets it for DC analyses. A deck moves toff with a .param placed after this file.
-.param toff=1
+* EN rises at ten (en0 = 1 holds it high from the start), falls at toff and rises
+* again tlow later, and en_dc sets it for DC analyses. A deck moves toff and tlow
+* with a .param placed after this file.
+.param toff=1 tlow=1
 Vrange drange 0 DC {vddl*range} PWL(0 {vddl*range*ctl0} {tctl} {vddl*range})
 Rrange drange RANGE 1k
-Ven den 0 DC {vddl*en_dc} PWL(0 {vddl*en0} {ten} {vddl*en0} {ten+1n} {vddl} {toff} {vddl} {toff+1n} 0)
+Ven den 0 DC {vddl*en_dc} PWL(0 {vddl*en0} {ten} {vddl*en0} {ten+1n} {vddl} {toff} {vddl} {toff+1n} 0 {toff+tlow} 0 {toff+tlow+1n} {vddl})
 Ren den EN 1k
 * Code steps while running: each bank moves to codes ca1, ca2 and ca3 (cb1 to cb3) at its own three
 * times. The defaults lie past the end of every run, so a deck that sets none

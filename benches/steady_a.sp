@@ -26,8 +26,9 @@ steady_a: range A oscillating on the preset crystal overtone, amplitude loop clo
 .param ta1=2u ta2=2.2u ta3=2.4u ca1=15 ca2=0 ca3={ca}
 .param tb1=2.6u tb2=2.602u tb3=2.8u cb1=15 cb2=0 cb3={cb}
 
-* EN falls while oscillating, so the shut-off counts in the stress figures
-.param toff=3.2u
+* EN falls while oscillating and returns 0.4 us later, while the resonator
+* still rings, so the shut-off and the re-enable count in the stress figures
+.param toff=3.2u tlow=0.4u
 Vsup VS 0 {vdd}
 .param xo0={pick(0.678, 0.608, 0.748, 0.747)} xi0={pick(0.669, 0.570, 0.737, 0.744)}
 .param hold0={pick(0.347, 0.385, 0.354, 0.316)} out0={pick(0.679, 0.629, 0.769, 0.683)}
@@ -37,7 +38,7 @@ Vsup VS 0 {vdd}
 .nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
-* 200 points a cycle at 100.3 MHz, about 330 cycles
+* 200 points a cycle at 100.3 MHz, about 460 cycles
 .param tstep=50p
 .csparam tmax={tstep}
 .csparam supply={vdd}
@@ -55,7 +56,7 @@ else
   end
 end
 reset
-tran $&tmax 3.35u 0 $&tmax
+tran $&tmax 4.6u 0 $&tmax
 write run.raw
 rusage time
 .endc

@@ -21,8 +21,9 @@ steady_b: range B oscillating on the preset SAW, amplitude loop closed
 .param ta1=1u ta2=1.15u ta3=1.3u ca1=15 ca2=0 ca3={ca}
 .param tb1=1.45u tb2=1.6u tb3=1.75u cb1=15 cb2=0 cb3={cb}
 
-* EN falls while oscillating, so the shut-off counts in the stress figures
-.param toff=2.05u
+* EN falls while oscillating and returns 0.4 us later, while the resonator
+* still rings, so the shut-off and the re-enable count in the stress figures
+.param toff=2.05u tlow=0.4u
 Vsup VS 0 {vdd}
 .param xo0={pick(0.756, 0.859, 0.832, 0.763)} xi0={pick(0.701, 0.630, 0.773, 0.751)}
 .param hold0={pick(0.366, 0.396, 0.367, 0.339)} out0={pick(0.728, 0.659, 0.806, 0.741)}
@@ -32,7 +33,7 @@ Vsup VS 0 {vdd}
 .nodeset v(xdut.xbuf.vbg)=1.1 v(xdut.xbuf.bg_a)=0.72 v(xdut.xbuf.bg_b)=0.76 v(xdut.xbuf.flat)=0.266
 .save v(xi) v(xo) v(outp) v(outn) i(vsup) v(xdut.xloop.hold) v(xdut.xloop.out)
 
-* 200 points a cycle at 305.3 MHz, about 670 cycles
+* 200 points a cycle at 305.3 MHz, about 1050 cycles
 .param tstep=16.4p
 .csparam tmax={tstep}
 .csparam supply={vdd}
@@ -50,7 +51,7 @@ else
   end
 end
 reset
-tran $&tmax 2.2u 0 $&tmax
+tran $&tmax 3.45u 0 $&tmax
 write run.raw
 rusage time
 .endc
