@@ -14,7 +14,6 @@ XRbias IBIAS bias_gate VSS rppd w=0.5u l=194u b=0 ; 100 kOhm
 XCbias bias_gate VDD cap_cmim w=36u l=36u ; 2 pF
 XMP1 flat_gate bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA into the flat reference
 XMP2 sense bias_gate VDD VDD sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 20 uA load of the sense device
-XMP4 mirror_gate bias_gate VDD VDD sg13_hv_pmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 40 uA for the pull-down mirror
 
 * Band-gap reference
 * The band-gap cell of Widlar, "New developments in IC voltage regulators"
@@ -69,9 +68,7 @@ XMP5 tail_gate sense loop_source VDD sg13_hv_pmos w=60u l=0.5u ng=1 as=20.4p ad=
 XCloop sense VDD cap_cmim w=26u l=26u ; dominant pole, 1 pF
 XRgate tail_gate VSS VSS rppd w=0.5u l=194u b=0 ; 100 kOhm, holds the tail gates low with IBIAS off
 
-* Pull-down mirror and input level
-XMND mirror_gate mirror_gate VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 40 uA, gm/ID 8
-XCmirror mirror_gate VSS cap_cmim w=26u l=26u ; keeps output coupling off the mirror gate
+* Input level
 XMNV level flat_gate level_source VSS sg13_hv_nmos w=50u l=1u ng=1 as=17p ad=17p ps=100.7u pd=100.7u ; 2.5 units of XM1, so its source sits at the flat voltage
 XRlevel_source level_source VSS VSS rppd w=1u l=20.5u b=0 ; 5.3 kOhm, 50 uA at the flat voltage
 XRlevel VDD level VSS rppd w=1u l=62u b=0 ; 16 kOhm, input level about 0.8 V below VDD, three times the flat voltage
@@ -113,11 +110,17 @@ XRout_degen out_degen VSS VSS rsil w=2u l=58.4u b=0 ; 208 Ohm, 1.2 mA
 * Output followers
 * Both followers hang from one rppd. Their currents are in antiphase, so the
 * drop holds through every edge and keeps VCE under 1.5 V at the low level.
+* The drop is a level shift only while both followers carry their pull-down
+* current, so the pull-downs are tail copies on tail_gate and come back with
+* the output pair's tail at enable. Over rsil the drop also grows in the cold,
+* where VBE adds to the low side's VCE.
 XQ5 follow out_p_c OUTP VSS npn13G2 Nx=2 ; 1 mA class A
 XQ6 follow out_n_c OUTN VSS npn13G2 Nx=2
 XRfollow VDD follow VSS rppd w=8u l=5.2u b=0 ; 175 Ohm, 0.35 V drop at 2 mA
 XCfollow follow VDD cap_cmim w=26u l=26u ; 1 pF for the unequal edges
-XMDp OUTP mirror_gate VSS VSS sg13_hv_nmos w=150u l=0.45u ng=1 as=51p ad=51p ps=300.7u pd=300.7u ; 1 mA pull-down, 30 mirror units
-XMDn OUTN mirror_gate VSS VSS sg13_hv_nmos w=150u l=0.45u ng=1 as=51p ad=51p ps=300.7u pd=300.7u
+XMDp OUTP tail_gate pull_p VSS sg13_hv_nmos w=160u l=0.45u ng=1 as=54.4p ad=54.4p ps=320.7u pd=320.7u ; eight replica units
+XRpull_p pull_p VSS VSS rsil w=2u l=73u b=0 ; 260 Ohm, 1 mA
+XMDn OUTN tail_gate pull_n VSS sg13_hv_nmos w=160u l=0.45u ng=1 as=54.4p ad=54.4p ps=320.7u pd=320.7u
+XRpull_n pull_n VSS VSS rsil w=2u l=73u b=0
 
 .ends kusxo_buffer
