@@ -427,3 +427,10 @@ named.
      - None in the circuit. EN stays low until VDD reaches 2.25 V (pin
        tables, operating conditions).
      - vce_startup_a/b (ramp with EN low)
+   * - R22
+     - EN returning 0.4 us after it fell, while the SAW rang, took the
+       output followers to 1.516 V at slow_cold (dev run).
+     - medium
+     - Fixed. The pull-downs are tail copies on tail_gate and return with
+       the output pair's tail.
+     - vce_steady_a/b

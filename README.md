@@ -52,7 +52,11 @@ IREF must stay within 18 to 22 uA (20 uA plus or minus 10%). At both ends the
 margin, start-up and steady rows held at all eight corners of doc/crossings.md
 on commit b47d9e6, before this landing's changes to the bank and the band-gap,
 and the balance and buffer rows hold at the four sign-off corners on this
-landing's circuit. The envelope model's rows ran at 20 uA only. The buffer takes its swing and
+landing's circuit. On commit 2994f16 the steady rows, with the code steps and
+the re-enable, held at both ends at the four sign-off corners, and at 22 uA at
+the crossing corners except range B at fast_cold_wcs, where the preamplifier
+pair reads 1.5003 V at the first CA step (listed in `signoff/pending`). The
+envelope model's rows ran at 20 uA only. The buffer takes its swing and
 levels from its own band-gap, so across that range its swing moves by 1.4%
 (doc/conditions.md, `make conditions`). VDD may slew by at most 1.5 V/us: a 0.5 V step in 300 ns
 kept every device within its limit at all eight corners with 80 mV to spare,
@@ -85,9 +89,9 @@ the corners in brackets.
 | duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.0 to 50.7% | slow_hot |
 | duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.1 to 51.7% | fast_cold |
 | vce_startup_a/b | npn VCE, power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold |
-| vce_steady_a/b | npn VCE, oscillating, through the code steps and at disable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold |
+| vce_steady_a/b | npn VCE, oscillating, through the code steps, at disable and at re-enable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold |
 | lv_startup_a/b | sg13_lv terminal pairs, power-up with EN low, then enable | at most 1.32 V | 1.221 V | fast_cold |
-| lv_steady_a/b | sg13_lv terminal pairs, oscillating, through the code steps and at disable | at most 1.32 V | 1.224 V | fast_cold |
+| lv_steady_a/b | sg13_lv terminal pairs, oscillating, through the code steps, at disable and at re-enable | at most 1.32 V | 1.224 V | fast_cold |
 | vce_loop_a/b | npn VCE of the core and loop at the closed-loop balance, 10 samples at tt | at most 1.5 V | 0.844 V (A), 0.985 V (B) | tt |
 | vce_balance_a/b | npn VCE of the core and loop at the closed-loop balance, nominal | at most 1.5 V | 0.903 V (A), 1.082 V (B) | slow_cold, slow_hot |
 | vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 samples a corner | at most 1.5 V | 1.416 V (A), 1.419 V (B) | fast_cold |
@@ -107,7 +111,9 @@ zero crossings are no precision measure of frequency (steady_b at tt moved by
 314 ppm between 200 and 800 points a cycle), so they are not a frequency
 accuracy. The steady benches start each corner at its own balance, and then
 step each bank to 15, to 0 and back while the macro runs, so the VCE, lv and
-swing rows cover every bit closing and opening. Pushing and pulling come from
+swing rows cover every bit closing and opening. EN then falls and returns
+0.4 us later while the resonator still rings, and the VCE and lv rows cover
+that re-enable too. Pushing and pulling come from
 the model, which runs a level row and its balance at the corner and at both
 supply ends and both temperature ends, and takes each condition's load
 capacitance from the port reactance at that condition's own large-signal

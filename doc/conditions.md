@@ -73,8 +73,9 @@ loop's reference.
 Every row holds from 18 to 22 uA at all eight corners, so the macro accepts
 plus or minus 10% on IREF. The swing moves by 1.4% from one end to the other,
 and the corners move it by 6%. The largest VCE, 1.43 V, leaves 70 mV to its
-limit. IREF still sets the core's start-up current, the loop's reference and the
-buffer's pull-downs, which is why margin_a falls from 4.61 to 4.19 at fast_cold.
+limit. IREF still sets the core's start-up current and the loop's reference (and,
+on that commit, the buffer's pull-downs), which is why margin_a falls from 4.61
+to 4.19 at fast_cold.
 
 With the earlier buffer, whose flat reference was the mirrored IREF in a
 12.5 kOhm rppd, the swing scaled with IREF and the rppd corner: 0.546 V at
@@ -83,20 +84,52 @@ fast_cold_wcs and 22 uA (working tree of 2026-12-24 before commit 412a9dd).
 
 The buffer benches take IREF from the same parameter, through a 1:1 sink in
 place of kusxo_bias. buffer_a and buffer_b ran at both currents with their 20
-mismatch samples at the four sign-off corners
-(`signoff sim $S buffer_a buffer_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=18u,22u`,
-commit 072b8b4). The limits are 45 to 55%
-for the duty cycle and 1.5 V for the buffer's npn VCE.
+mismatch samples at the four sign-off corners on the circuit of commit 2994f16,
+whose followers' pull-downs are copies of the output pair's tail
+(`signoff sim $S buffer_a buffer_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=18u,22u`;
+the 20 uA line is a run of `buffer_a buffer_b` on the same circuit from
+`signoff/kusxo.toml`). The limits are 45 to 55% for the duty cycle and 1.5 V for
+the buffer's npn VCE.
 
 | IREF | duty_a | duty_b | VCE (A, B) |
 |---|---|---|---|
-| 18 uA | 49.04 to 50.67% | 50.10 to 51.66% | 1.435 V, 1.435 V (fast_cold) |
-| 20 uA | 49.04 to 50.67% | 50.10 to 51.66% | 1.416 V, 1.419 V (fast_cold) |
-| 22 uA | 49.04 to 50.67% | 50.10 to 51.65% | 1.416 V, 1.423 V (fast_cold) |
+| 18 uA | 49.20 to 50.87% | 50.28 to 51.69% | 1.406 V, 1.412 V (fast_cold) |
+| 20 uA | 49.20 to 50.88% | 50.28 to 51.69% | 1.409 V, 1.416 V (fast_cold) |
+| 22 uA | 49.20 to 50.87% | 50.28 to 51.70% | 1.413 V, 1.420 V (fast_cold) |
 
-The duty cycle moves by less than 0.04 points, because the band-gap sets the
-swing and the tails. The highest VCE is the follower from its shared collector
-node to OUTN, which rises by 19 mV at 18 uA, where the pull-downs carry less.
+The duty cycle moves by less than 0.01 points, because the band-gap sets the
+swing, the tails and the pull-downs. The highest VCE is the output pair's off
+side, whose tail node follows the preamplifier's common drop.
+
+### Re-enable while ringing
+
+steady_a and steady_b take EN low for 0.4 us after their code steps and raise
+it again while the resonator still rings. These runs are of commit 2994f16
+(`signoff sim $S steady_a steady_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=18u,22u`,
+and the crossing corners at 22 uA). The table gives the highest npn VCE from EN's
+return to the end of each run, and the highest over the whole run.
+
+| Corners | IREF | After the re-enable (A, B) | Whole run (A, B) |
+|---|---|---|---|
+| sign-off | 18 uA | 1.409 V (fast_cold), 1.404 V (fast_cold) | 1.409 V (fast_cold), 1.437 V (slow_cold) |
+| sign-off | 22 uA | 1.435 V (fast_cold), 1.428 V (fast_cold) | 1.435 V (fast_cold), 1.491 V (slow_cold) |
+| crossing | 22 uA | 1.486 V, 1.478 V (fast_cold_wcs) | 1.486 V, 1.500 V (fast_cold_wcs) |
+
+After the re-enable the highest device is the output pair's off side while the
+tail loop overshoots, and the followers stay at or below 1.366 V. On the circuit
+before the change (commit 57c3313, the followers' pull-downs mirrored from the
+bias line) the followers read 1.559 V (B) and 1.539 V (A) at fast_cold_wcs and
+22 uA. With EN low for 2 us in place of 0.4 us, steady_b at slow_cold and 22 uA
+read 1.415 V after the re-enable (a copy of the deck run for 5.1 us).
+
+The swing stayed between 0.710 and 0.790 V, every lv pair at or below
+1.228 V and idd_b at or below 8.34 mA in these runs.
+
+The whole-run figure of steady_b at slow_cold and 22 uA, and at fast_cold_wcs
+and 22 uA, is the preamplifier pair at the first CA step (1.157 us), not the
+re-enable. At fast_cold_wcs it reads 1.5003 V, over the 1.5 V limit, and
+1.5011 V on the circuit before the change, so that case is listed in
+signoff/pending.
 
 ### Long standby
 

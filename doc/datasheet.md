@@ -51,7 +51,11 @@ on commit b47d9e6, before the changes to the bank and the band-gap: the swing
 stayed between 0.688 and 0.779 V and the largest VCE was 1.43 V
 (doc/conditions.md, `make conditions`). The balance and buffer rows
 hold at both ends at the four sign-off corners (balance VCE at most 1.103 V,
-buffer VCE at most 1.435 V over 20 mismatch draws). The envelope model's rows
+buffer VCE at most 1.420 V over 20 mismatch draws on commit 2994f16). On the
+same commit the steady rows, with their code steps and the re-enable, hold at
+both ends at the four sign-off corners (VCE at most 1.491 V). At the crossing
+corners at 22 uA they hold except at fast_cold_wcs, where the preamplifier pair
+reads 1.5003 V at the first CA step of range B. The envelope model's rows
 (loop phase margin, agreement, pushing, jitter and pulling) were run at 20 uA
 only. VDD may slew by at most 1.5 V/us: a 0.5 V step in
 300 ns kept every device within its limit at all eight corners with 80 mV to
@@ -120,12 +124,12 @@ brackets.
 | duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.0 to 50.7% | slow_hot | schematic buffer |
 | duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.1 to 51.7% | fast_cold | schematic buffer |
 | vce_startup_a/b | npn VCE at power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold | mixed |
-| vce_steady_a/b | npn VCE oscillating, through the code steps and at disable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold | mixed |
+| vce_steady_a/b | npn VCE oscillating, through the code steps, at disable and at re-enable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold | mixed |
 | vce_balance_a/b | npn VCE of the core and loop at the closed-loop balance | at most 1.5 V | 0.903 V (A), 1.082 V (B) | slow_cold, slow_hot | mixed |
 | vce_loop_a/b | the same, 10 mismatch samples at tt | at most 1.5 V | 0.844 V (A), 0.985 V (B) | tt | mixed |
 | vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 mismatch samples a corner | at most 1.5 V | 1.416 V (A), 1.419 V (B) | fast_cold | schematic buffer |
 | lv_startup_a/b | sg13_lv terminal pairs at power-up with EN low, then enable | at most 1.32 V | 1.221 V | fast_cold | mixed |
-| lv_steady_a/b | sg13_lv terminal pairs oscillating, through the code steps and at disable | at most 1.32 V | 1.224 V | fast_cold | mixed |
+| lv_steady_a/b | sg13_lv terminal pairs oscillating, through the code steps, at disable and at re-enable | at most 1.32 V | 1.224 V | fast_cold | mixed |
 | idd_b | range B supply current, loop settled | at most 20 mA | 6.48 mA | tt | mixed |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold | mixed |
 | osc_a, osc_b | runs on the wanted mode | within 1000 ppm | -260 to -198 ppm (A), -174 to -159 ppm (B) | slow_cold, fast_cold | mixed |
@@ -149,6 +153,12 @@ same figures within 0.013 ppm (Envelope model, below).
 The load codes may change while the macro oscillates. steady_a and steady_b
 step each bank from its code to 15, to 0 and back, one bank at a time, and the
 VCE, lv and swing rows above cover those steps.
+
+EN may return while the resonator still rings. steady_a and steady_b take EN
+low for 0.4 us after the code steps, and the VCE and lv rows cover the
+re-enable. The followers' pull-downs are copies of the output pair's tail, so
+they come back with it and the followers' shared collector drop is in place
+as soon as the outputs swing again.
 
 ## Envelope model
 
@@ -261,6 +271,9 @@ layout plot comes from layout/kusxo_core.py.
 
 - At fast_cold, mismatch draws of balance_b can stop in the core's Q1 after the
   step to the upper level (doc/failures.md); CI runs the draws at tt only.
+- Range B at fast_cold_wcs with IREF at 22 uA, where the preamplifier pair
+  reads 1.5003 V at the first CA step (doc/conditions.md, re-enable while
+  ringing).
 - The rule script's two rows of the drawn core (LU.b tie distance and metal
   spacing), which signoff cannot run in its analog kind. `make rules` runs them
   in CI, and they read 7.0 um and no violations.

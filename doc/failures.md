@@ -92,7 +92,24 @@ level, held by its 16 kOhm and capacitor, took about 50 ns to follow. The pair's
 collectors rose to VDD with its emitters still low. Fix: the buffer's PMOS
 mirror gates follow IBIAS through 100 kOhm and 2 pF, so every buffer current
 fades together. The same run then read 1.341 V after the fall and 1.352 V over
-the whole run. steady_a and steady_b now end with EN falling.
+the whole run. steady_a and steady_b then ended with EN falling.
+
+**Followers at re-enable.** With EN low for 0.4 us while the SAW still rang,
+the output followers XQ5 and XQ6 reached 1.516 V at slow_cold when EN returned
+(steady_b, dev run of 57c3313). Cause: their pull-downs mirrored a 40 uA leg off
+the buffer's bias line, which follows IBIAS through about 300 ns of RC, so they
+took over a microsecond to come back. The output pair's tail, set by the
+band-gap through the replica loop, was back within a few hundred nanoseconds
+and briefly overshot. The shared collector resistor then dropped little while
+the low output already sat at full swing. Fix: each pull-down is eight replica
+units on tail_gate over its own 260 ohm rsil, so it returns with the output
+pair's tail. Over rsil the drop also grows in the cold, 0.40 V at slow_cold
+against 0.29 V before (buffer DC point). The same run then read 1.312 V on the
+followers after the re-enable, and 1.464 V over the run, the preamplifier at
+the first CA step as before. Over IREF 18 to 22 uA at the four sign-off
+corners the re-enable peaks at 1.435 V (doc/conditions.md). tail_loop_pm fell
+from 73.7 to 65.1 deg at its worst corner (slow_hot, tailloop dev runs),
+because tail_gate drives 320 um more gate.
 
 **Band-gap loop at 45 degrees.** Cut at XQbg3's base with Tian's probe, the
 band-gap's shunt loop had 44.6 deg of phase margin at fast_cold and 49.9 at tt
