@@ -65,7 +65,7 @@ one in 100 ns with 12 mV, and one in 30 ns took the preamplifier's pair to
 
 ## Results
 
-Every figure below comes from the CI run of commit 3912bf3 on a clean clone
+Every figure below comes from the CI run of commit 8cfb7cd on a clean clone
 (`.ci/run`, which runs `signoff run` on both configurations). Its verdicts were
 SIGNOFF PASS for `signoff/kusxo.toml` and SIGNOFF OPEN for
 `signoff/kusxo_core.toml`, whose two open rows stand in `signoff/pending`. In `signoff/kusxo.toml`
@@ -82,28 +82,28 @@ the corners in brackets.
 | margin_b | range B margin at 304 MHz | at least 2 | 2.54 (2.54 to 2.85) | slow_hot |
 | margin_a | range A margin at 100 MHz | at least 3 | 4.42 (4.42 to 5.92) | fast_cold |
 | fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 433 ohm (433 to 523) | fast_cold |
-| osc_a_tt, osc_a | range A runs on the overtone (mode check) | within 1000 ppm | -260 to -198 ppm | slow_cold |
-| osc_b_tt, osc_b | range B runs on the SAW mode (mode check) | within 1000 ppm | -174 to -159 ppm | fast_cold |
-| swing_a | range A output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.715 to 0.749 V | slow_cold, fast_cold |
-| swing_b | range B output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.721 to 0.755 V | slow_cold, fast_cold |
-| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.0 to 50.7% | slow_hot |
-| duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.1 to 51.7% | fast_cold |
-| vce_startup_a/b | npn VCE, power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold |
-| vce_steady_a/b | npn VCE, oscillating, through the code steps, at disable and at re-enable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold |
+| osc_a_tt, osc_a | range A runs on the overtone (mode check) | within 1000 ppm | -256 to -191 ppm | fast_cold |
+| osc_b_tt, osc_b | range B runs on the SAW mode (mode check) | within 1000 ppm | -174 to -159 ppm | slow_hot |
+| swing_a | range A output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.730 to 0.761 V | slow_hot, fast_cold |
+| swing_b | range B output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.724 to 0.759 V | slow_cold, fast_cold |
+| duty_a | range A duty, 20 samples a corner | 45 to 55% | 49.2 to 50.9% | slow_hot |
+| duty_b | range B duty, 20 samples a corner | 45 to 55% | 50.3 to 51.7% | fast_cold |
+| vce_startup_a/b | npn VCE, power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.30 V (B) | fast_cold |
+| vce_steady_a/b | npn VCE, oscillating, through the code steps, at disable and at re-enable | at most 1.5 V | 1.42 V (A), 1.46 V (B) | fast_cold, slow_cold |
 | lv_startup_a/b | sg13_lv terminal pairs, power-up with EN low, then enable | at most 1.32 V | 1.221 V | fast_cold |
 | lv_steady_a/b | sg13_lv terminal pairs, oscillating, through the code steps, at disable and at re-enable | at most 1.32 V | 1.224 V | fast_cold |
 | vce_loop_a/b | npn VCE of the core and loop at the closed-loop balance, 10 samples at tt | at most 1.5 V | 0.844 V (A), 0.985 V (B) | tt |
 | vce_balance_a/b | npn VCE of the core and loop at the closed-loop balance, nominal | at most 1.5 V | 0.903 V (A), 1.082 V (B) | slow_cold, slow_hot |
-| vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 samples a corner | at most 1.5 V | 1.416 V (A), 1.419 V (B) | fast_cold |
-| idd_b | range B supply current, loop settled | at most 20 mA | 6.48 mA | tt |
+| vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 samples a corner | at most 1.5 V | 1.409 V (A), 1.416 V (B) | fast_cold |
+| idd_b | range B supply current, loop settled | at most 20 mA | 6.35 mA | tt |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold |
-| tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 73.7 deg (73.7 to 77.7) | slow_hot |
+| tail_loop_pm | phase margin of the buffer's tail-replica loop | at least 45 deg | 65.1 deg (65.1 to 70.5) | slow_hot |
 | bandgap_loop_pm | phase margin of the buffer's band-gap loop | at least 45 deg | 93.4 deg (93.4 to 96.3) | slow_cold |
 | loop_pm_a | range A amplitude loop phase margin, model | at least 45 deg | 50.5 deg (50.5 to 111.0) | fast_cold |
 | loop_pm_b | range B amplitude loop phase margin, model | at least 45 deg | 88.2 deg (88.2 to 132.0) | fast_cold |
 | agree_a/b | model amplitude against the transistors' balance | at most 15% | 0.88% (A), 5.78% (B) | slow_cold, slow_hot |
 | pushing_a | range A pushing from 2.25 to 2.75 V, model | at most 2 ppm | 0.022 ppm | slow_cold |
-| jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | 0.130 ps | slow_hot |
+| jitter_a (stretch) | range A rms jitter 12 kHz to 20 MHz, estimate from .noise | under 0.5 ps | 0.131 ps | slow_hot |
 | pulling_temp_a (stretch) | range A pulling from -40 to 125 C, model | at most 3 ppm | 0.233 ppm | fast_cold |
 
 The osc rows check that the oscillator runs on the wanted mode. A transient's
@@ -193,41 +193,42 @@ SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ## CI time
 
-The same CI run took 873 s of wall time on 8 cores and 79.2 CPU minutes
-(78.0 user, 1.2 system), within the budget of 120. The CI run of d270450 took
-134.8: the model's frequency figures ran a level grid of two rows at four
-conditions a corner, and five conditions ran a second grid. Each condition now
-runs one row, centred near its balance (doc/failures.md, CI time), which took
-model_a from 1155 to 651 s of ngspice time and its rerun under the planted OTA
-fault from 1277 to 530 s. The CI run of cfd6acb, whose figures are the same in
-every printed digit, took 94.1 CPU minutes, with steady_b at 1365 s against
-994 s here, so CPU time spreads by 15 to 30% from run to run on this machine.
-The ngspice analysis time of each bench, as the CI log prints it:
+The CI run of 8cfb7cd took 2029 s of wall time on 8 cores and 189.1 CPU
+minutes (186.7 user, 2.4 system), over the budget of 120, and the CPU time
+stands in `signoff/pending`. The CI run of 3912bf3 took 873 s and 79.2 CPU
+minutes. The benches that this landing did not change ran 1.7 to 2.3 times
+slower in the run of 8cfb7cd, so most of the rise is the machine. steady_a and
+steady_b also grew by the re-enable, which adds 1.25 us to each run. Scaled by
+the unchanged benches' median ratio of 1.9, the same CI on the machine of
+3912bf3 would take about 100 CPU minutes (an estimate, not a run). The ngspice
+analysis time of each bench, as the CI logs print it:
 
-| Bench | Runs | ngspice s |
-|---|---|---|
-| model_a | 4 | 651 |
-| model_a, OTA fault | 4 | 530 |
-| model_b | 4 | 309 |
-| balance_a | 14 | 406 |
-| balance_b | 14 | 523 |
-| buffer_a | 80 | 124 |
-| buffer_b | 80 | 168 |
-| margin_a, margin_b | 8 | 7 |
-| startup_a, startup_b | 8 | 74 |
-| steady_a | 4 | 524 |
-| steady_b | 4 | 994 |
-| tailloop, bandgap | 8 | 6 |
-| core_b (signoff/kusxo_core.toml) | 4 | 32 |
+| Bench | Runs | ngspice s, 8cfb7cd | ngspice s, 3912bf3 |
+|---|---|---|---|
+| model_a | 4 | 1219 | 651 |
+| model_a, OTA fault | 4 | 1079 | 530 |
+| model_b | 4 | 536 | 309 |
+| balance_a | 14 | 807 | 406 |
+| balance_b | 14 | 1211 | 523 |
+| buffer_a | 80 | 239 | 124 |
+| buffer_b | 80 | 311 | 168 |
+| margin_a, margin_b | 8 | 15 | 7 |
+| startup_a, startup_b | 8 | 133 | 74 |
+| steady_a | 4 | 1703 | 524 |
+| steady_b | 4 | 3408 | 994 |
+| tailloop, bandgap | 8 | 7 | 6 |
+| core_b (signoff/kusxo_core.toml) | 4 | 55 | 32 |
 
 The fault's line is summed from that run's logs, which the CI log does not
 print. The column reads the analysis time that ngspice prints last in each run,
 and a `reset` between a small run's analyses restarts it, so the model's small
-runs count for less than their CPU time (doc/failures.md, CI time).
+runs count for less than their CPU time (doc/failures.md, CI time). The model's
+frequency figures run one level row a condition, centred near its balance
+(doc/failures.md, CI time).
 
 The balance benches simulate the macro with the buffer replaced by its load,
 which halved each run and moved their figures by less than 1% (doc/failures.md,
-CI time). The steady benches now carry the code steps and are the largest cost.
+CI time). The steady benches carry the code steps and the re-enable and are the largest cost.
 
 The balance benches hold two levels around each corner's preset balance, 3 us
 each in range A (its loop rings for about 2 us after a step) and 0.5 and 2 us in
@@ -239,14 +240,16 @@ steady_b at slow_cold from 658 s to 165 s.
 ## Status
 
 Every row of the specification is measured, and every locked row is met in the
-CI run above, which took 79.2 CPU minutes against its budget of 120.
+CI run above, which took 189.1 CPU minutes against its budget of 120 (CI time).
 The core is drawn with a low-resistance ground path and judged on an RC
-extraction, the load codes may change while the macro oscillates, the buffer's
+extraction, the load codes may change while the macro oscillates, EN may return
+while the resonator still rings, the buffer's
 band-gap loop has its own row, and pushing and pulling follow each condition's
 own balance. Both circuit faults are caught (the bias diode ten times too wide
 by margin_b, the OTA's input degeneration ten times too small by loop_pm_a),
 and so is the layout fault. `signoff/pending` lists the rule script's two rows
-of the drawn core, which signoff cannot run. The balance
+of the drawn core, which signoff cannot run, the CI time, and range B at the
+crossing corner fast_cold_wcs with IREF at 22 uA (doc/conditions.md). The balance
 and model benches converge at both supply ends at both temperature ends
 (doc/crossings.md). The startup and buffer benches reach their operating points
 by gmin stepping, with a 1 TOhm shunt on every node, and none falls back on

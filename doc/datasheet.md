@@ -103,7 +103,7 @@ range A and CA 5 and CB 6 in range B.
 
 ## Results
 
-Every figure below comes from the CI run of commit 3912bf3 on a clean clone
+Every figure below comes from the CI run of commit 8cfb7cd on a clean clone
 (`.ci/run`), whose spec/values.csv and raw files also made the plots. The
 whole-macro benches simulate the core from its extracted layout (capacitance
 only) and the bias, loop and buffer from their schematics, so their view is
@@ -119,28 +119,28 @@ brackets.
 | core_margin_b | range B margin of the core alone | at least 2 | 2.57 (2.57 to 2.87) | slow_hot | extracted, RC |
 | margin_a | range A margin at 100 MHz | at least 3 | 4.42 (4.42 to 5.92) | fast_cold | mixed |
 | fund_a | range A resistance at 33.4 MHz | at least 0 ohm | 433 ohm (433 to 523) | fast_cold | mixed |
-| swing_a | output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.715 to 0.749 V | slow_cold, fast_cold | mixed |
-| swing_b | output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.721 to 0.755 V | slow_cold, fast_cold | mixed |
-| duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.0 to 50.7% | slow_hot | schematic buffer |
-| duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.1 to 51.7% | fast_cold | schematic buffer |
-| vce_startup_a/b | npn VCE at power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.29 V (B) | fast_cold, slow_cold | mixed |
-| vce_steady_a/b | npn VCE oscillating, through the code steps, at disable and at re-enable | at most 1.5 V | 1.40 V (A), 1.46 V (B) | slow_cold | mixed |
+| swing_a | output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.730 to 0.761 V | slow_hot, fast_cold | mixed |
+| swing_b | output swing, each side, before and after the code steps | 0.6 to 0.9 V | 0.724 to 0.759 V | slow_cold, fast_cold | mixed |
+| duty_a | duty, 20 mismatch samples a corner | 45 to 55% | 49.2 to 50.9% | slow_hot | schematic buffer |
+| duty_b | duty, 20 mismatch samples a corner | 45 to 55% | 50.3 to 51.7% | fast_cold | schematic buffer |
+| vce_startup_a/b | npn VCE at power-up with EN low, then enable | at most 1.5 V | 1.26 V (A), 1.30 V (B) | fast_cold | mixed |
+| vce_steady_a/b | npn VCE oscillating, through the code steps, at disable and at re-enable | at most 1.5 V | 1.42 V (A), 1.46 V (B) | fast_cold, slow_cold | mixed |
 | vce_balance_a/b | npn VCE of the core and loop at the closed-loop balance | at most 1.5 V | 0.903 V (A), 1.082 V (B) | slow_cold, slow_hot | mixed |
 | vce_loop_a/b | the same, 10 mismatch samples at tt | at most 1.5 V | 0.844 V (A), 0.985 V (B) | tt | mixed |
-| vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 mismatch samples a corner | at most 1.5 V | 1.416 V (A), 1.419 V (B) | fast_cold | schematic buffer |
+| vce_buffer_a/b | npn VCE of the buffer on the pin waveforms, 20 mismatch samples a corner | at most 1.5 V | 1.409 V (A), 1.416 V (B) | fast_cold | schematic buffer |
 | lv_startup_a/b | sg13_lv terminal pairs at power-up with EN low, then enable | at most 1.32 V | 1.221 V | fast_cold | mixed |
 | lv_steady_a/b | sg13_lv terminal pairs oscillating, through the code steps, at disable and at re-enable | at most 1.32 V | 1.224 V | fast_cold | mixed |
-| idd_b | range B supply current, loop settled | at most 20 mA | 6.48 mA | tt | mixed |
+| idd_b | range B supply current, loop settled | at most 20 mA | 6.35 mA | tt | mixed |
 | settle_a/b | core current within 5% after enable | at most 10 us | 5.33 us (A), 5.32 us (B) | slow_cold | mixed |
-| osc_a, osc_b | runs on the wanted mode | within 1000 ppm | -260 to -198 ppm (A), -174 to -159 ppm (B) | slow_cold, fast_cold | mixed |
-| tail_loop_pm | buffer's tail-replica loop | at least 45 deg | 73.7 deg | slow_hot | schematic |
+| osc_a, osc_b | runs on the wanted mode | within 1000 ppm | -256 to -191 ppm (A), -174 to -159 ppm (B) | fast_cold (A), slow_hot (B) | mixed |
+| tail_loop_pm | buffer's tail-replica loop | at least 45 deg | 65.1 deg (65.1 to 70.5) | slow_hot | schematic |
 | bandgap_loop_pm | buffer's band-gap loop | at least 45 deg | 93.4 deg (93.4 to 96.3) | slow_cold | schematic |
 | loop_pm_a | amplitude loop phase margin, range A | at least 45 deg | 50.5 deg (50.5 to 111.0) | fast_cold | model |
 | loop_pm_b | amplitude loop phase margin, range B | at least 45 deg | 88.2 deg (88.2 to 132.0) | fast_cold | model |
 | agree_a | model amplitude against the transistors | at most 15% | 0.88% (0.21 to 0.88) | slow_cold | model, mixed |
 | agree_b | model amplitude against the transistors | at most 15% | 5.78% (0.69 to 5.78) | slow_hot | model, mixed |
 | pushing_a | frequency change from 2.25 to 2.75 V | at most 2 ppm | 0.022 ppm (0.017 to 0.022) | slow_cold | model |
-| jitter_a (stretch) | rms jitter, 12 kHz to 20 MHz, estimate | under 0.5 ps | 0.130 ps (0.091 to 0.130) | slow_hot | model |
+| jitter_a (stretch) | rms jitter, 12 kHz to 20 MHz, estimate | under 0.5 ps | 0.131 ps (0.091 to 0.131) | slow_hot | model |
 | pulling_temp_a (stretch) | frequency change from -40 to 125 C | at most 3 ppm | 0.233 ppm (0.199 to 0.233) | fast_cold | model |
 
 The osc rows only check the mode. A transient's zero crossings are no
@@ -211,7 +211,7 @@ pushing and the spread. The rows closed_pushing_a and closed_pulling_temp_a
 allow 0.02 ppm between the two, and read 0.0120 and 0.0122 ppm. With a grid of
 two rows at each condition (commit 53190b2) they read 0.0126 and 0.0031 ppm.
 
-The table below comes from the CI run of 3912bf3. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
+The table below comes from the CI run of 8cfb7cd. Start-up time is the growth from the arm's thermal current sqrt(kT/L1) at
 the small-signal margin, so it is a lower bound.
 
 | Figure | A tt | A slow_hot | A slow_cold | A fast_cold | B tt | B slow_hot | B slow_cold | B fast_cold |
@@ -252,7 +252,7 @@ rppd and rsil resistor makes noise.
 
 ## Plots
 
-Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit 3912bf3. The
+Made by `make plots RUN=...` (kusxo/plots.py) from the CI run of commit 8cfb7cd. The
 layout plot comes from layout/kusxo_core.py.
 
 ![Port resistance against frequency](port_resistance.png)

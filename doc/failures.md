@@ -522,3 +522,15 @@ about 210 ppm in range A and 240 ppm in range B. Runs of the conditions' levels
 also showed the port still ringing at the end of each 1.5 us level, by up to
 0.2 ohm of resistance and 0.1 ohm of reactance each 0.15 us (range A, tt and
 fast_cold), so shorter levels were not tried.
+
+**Over the budget with the re-enable.** The clean-clone CI run of 8cfb7cd took
+189.1 CPU minutes and 2029 s of wall time. The benches that it did not change
+ran 1.7 to 2.3 times slower than in the CI run of 3912bf3 (balance_b 1211 s
+against 523 s, buffer_a 239 s against 124 s), so the machine accounts for most
+of it. steady_a and steady_b took 1703 s and 3408 s against 524 s and 994 s, 3.3
+and 3.4 times as long, because the re-enable adds 1.25 us at 200 points a cycle
+to each run (steady_b at slow_cold, dev run of 57c3313: 213633 time points,
+evenly spread at the step limit). Scaled by the unchanged benches' median ratio
+of 1.9, the run would take about 100 CPU minutes on the machine of 3912bf3
+(estimate). No cut was tried in this landing; the CPU row stands in
+signoff/pending.
