@@ -41,7 +41,7 @@ it once the swing at XO reaches its target, which keeps every npn13G2 under its
 | EN | input | 1.2 V logic | low while VDD rises; high enables the macro once VDD is within 2.25 to 2.75 V |
 | RANGE | input | 1.2 V logic | low selects range A, high range B |
 | CA<3:0>, CB<3:0> | input | 1.2 V logic | binary load codes, 0.49 pF LSB |
-| OUTP, OUTN | output | high about VDD - 0.85 V, 0.69 to 0.78 V swing | differential clock |
+| OUTP, OUTN | output | high about VDD - 0.85 V, 0.69 to 0.79 V swing | differential clock |
 
 The control pins come from 1.2 V logic (1.08 to 1.32 V). RANGE is static while
 EN is high, and the load codes may change while the macro oscillates. The benches use codes CA 9 and CB 15 in range A and CA 5 and CB 6 in

@@ -87,8 +87,7 @@ place of kusxo_bias. buffer_a and buffer_b ran at both currents with their 20
 mismatch samples at the four sign-off corners on the circuit of commit 2994f16,
 whose followers' pull-downs are copies of the output pair's tail
 (`signoff sim $S buffer_a buffer_b --corner tt,slow_hot,slow_cold,fast_cold --at iref=18u,22u`;
-the 20 uA line is a run of `buffer_a buffer_b` on the same circuit from
-`signoff/kusxo.toml`). The limits are 45 to 55% for the duty cycle and 1.5 V for
+the 20 uA line is the CI run of 8cfb7cd, the same circuit). The limits are 45 to 55% for the duty cycle and 1.5 V for
 the buffer's npn VCE.
 
 | IREF | duty_a | duty_b | VCE (A, B) |
